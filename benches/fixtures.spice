@@ -1,0 +1,36 @@
+* ormflux bench fixtures: photodiode, reference, drivers, bias source
+
+* Photodiode: photocurrent, 0.2 pF junction, dark current 1 pA at 27 C doubling every 10 C.
+* Vmeter reads the photocurrent and dark current together.
+.subckt ormflux_photodiode PD VSS iph=0
+Vmeter PD SOURCE 0
+Iph SOURCE VSS {iph}
+Bdark SOURCE VSS I=1e-12*pow(2, (temper - 27)/10)
+Cj PD VSS 0.2p
+.ends ormflux_photodiode
+
+* Reference: VDD - 0.30 V from 10 kOhm with 10 pF to VSS
+.subckt ormflux_vref VREF VSS gap=0.30
+Vsrc src VSS {vdd - gap}
+Rsrc src VREF 10k
+Cref VREF VSS 10p
+.ends ormflux_vref
+
+* Digital step: v0 to v1 at td with a 2 ns edge, from 1 kOhm
+.subckt ormflux_step OUT VSS v0=0 v1=1.2 td=0 tedge=2n
+Vsrc src VSS pwl(0 {v0} {td} {v0} {td + tedge} {v1})
+Rsrc src OUT 1k
+.ends ormflux_step
+
+* Clock: 50% duty, 2 ns edges, from 1 kOhm
+.subckt ormflux_clock OUT VSS vhigh=1.2 period=500n td=0 tedge=2n
+Vsrc src VSS pulse(0 {vhigh} {td} {tedge} {tedge} {period/2 - tedge} {period})
+Rsrc src OUT 1k
+.ends ormflux_clock
+
+* Bias current from VDD into a block's diode, 1 GOhm and 50 fF of source impedance
+.subckt ormflux_ibias OUT VDD i=200n
+Isrc VDD OUT {i}
+Rsrc VDD OUT 1G
+Csrc VDD OUT 50f
+.ends ormflux_ibias

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and arithmetic only,
+and a second review of the plan added two cases. The table keeps each finding
+with its failing case, its severity, the fix and the test or run that covers it
+now. "Not yet built" names the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - fast_hot, low range, 1 and 10 nA. An off range switch holding a
+       VDD-tied bank against PD leaks nA into PD, so PD stalls at 1 nA and
+       leakage mismatch alone gives 0.4 to 2% pair sigma.
+     - The bank is parked at VREF in low range, so the off switch has its
+       gate at or above its source and leaks with the photocurrent. The bank
+       has its own leg of the reset switch, so the range switch is narrow.
+     - Project row ``pd_leakage`` (bench ``leakage``, PD at VDD - 0.15 V, at
+       every corner). ``linearity_low`` (1 nA point), ``mismatch`` and
+       ``dark`` at fast_hot.
+   * - DR-2
+     - high
+     - fast_hot, any current. An NMOS regenerative stage fed at a common mode
+       near 1.02 V cannot pull its output under the output inverter's
+       threshold, so OUT never toggles.
+     - Preamplifier output common mode follows VREF, a level-restoring stage
+       drives the output inverter rail to rail, headroom is checked at both
+       corners.
+     - Project rows ``comparator_out_low`` and ``comparator_out_high``
+       (bench ``comparator``, ramp on VIN at every corner, input pair Vds
+       printed at the trip point).
+   * - DR-3
+     - high
+     - Every corner, 50 nA, EN rising. Releasing RST at EN lets the
+       preamplifier's start-up charge land on PD in the first period, 15% of
+       it against the 1% row.
+     - RST is held high after EN until the bias block raises READY.
+     - ``wake`` at every corner. The planted fault that releases RST at EN is
+       not yet built.
+   * - DR-4
+     - medium
+     - slow_cold, high range. With cap_cmim at +10% and 150 ns of fixed time,
+       gain_high comes to 0.81 against its 0.8 floor.
+     - Fixed time budgeted at 100 ns at slow_cold, gain budget at each corner.
+     - ``linearity_high`` at slow_cold and fast_hot. The integrator bench that
+       prints C_int at each cap corner is not yet built.
+   * - DR-5
+     - medium
+     - Every corner, 10 nA. With both swap selects tied, a large input pair
+       still passes the 0.5% pair sigma, and no other row depends on the swap.
+     - The alternation row binds; the split is printed as a stretch row.
+     - ``mismatch`` at every corner (rows ``alternation``,
+       ``alternation_split``). The planted fault that ties the swap selects is
+       not yet built.
+   * - DR-6
+     - medium
+     - typical, above the top of a range. S toggles faster than a 2 MHz
+       synchronizer resolves, so the count folds back.
+     - Count monotonic up to saturation at 4095, never a fold.
+     - Project row ``counter_error`` (bench ``counter``, pulses above clk/2)
+       and the counter's Icarus testbench. The model's counts at 2, 5 and 20
+       times the top current are not yet built.
+   * - DR-7
+     - medium
+     - Any corner. Opening the CM loop at the CMFB output removes the load
+       gates from that node and reports 17 to 26 degrees too much margin.
+     - Loop gain by a probe that keeps the loading, capacitors across the
+       sense resistors.
+     - ``cmfb`` at every corner. The planted fault that removes the sense
+       capacitors is not yet built.
+   * - DR-8
+     - medium
+     - typical, system bench. ngspice's Icarus shim binds vector bits by
+       declaration order, so a counter declared in table order takes its
+       inputs from the wrong nets.
+     - A wrapper with one input and one output vector whose bit order is
+       written once.
+     - Project row ``counter_error`` (d_cosim deck at a known pulse rate with
+       an exact count) and ``system``.
+   * - DR-9
+     - medium
+     - fast_hot, EN low. The counter's flip-flops leak 55 to 90 nA, and a
+       running clock adds about 1.9 uA, while a bench with the counter in
+       d_cosim sees none of it.
+     - Counter clock gated when idle, leakage measured from the flowed
+       netlist.
+     - Not yet built: needs the flowed counter as transistors in
+       ``powerdown``.
+   * - DR-10
+     - medium
+     - CI on 8 cores. The CPU table left out the analog configuration and the
+       planted faults, and a deck stepped at the reset edge over 2.4 ms takes
+       millions of points.
+     - Every deck sets its largest step from the period; each run's CPU is
+       recorded.
+     - The whole CI run, with its CPU seconds in the README.
+   * - DR-11
+     - low
+     - A duty-cycled sample. With rst_n tied to EN the count is cleared at
+       sleep, before the host reads it.
+     - Counter reset apart from EN; count and done held until the next start.
+     - The counter's Icarus testbench (count held after the window).
+   * - DR-12
+     - low
+     - dark_200pa at 70 C. The fixture's own dark current makes the result
+       9.6% off the ideal.
+     - The ideal counts the fixture's dark current at both points.
+     - ``dark`` at 70 C, which prints signal and dark current apart.
+   * - R2-1
+     - high
+     - Low range, EN low. Power-down holds RST high, so the bank's reset leg
+       ties the parked bank node to VDD and drives 20 to 30 uA into the VREF
+       source for the whole sleep. The same path pulls VREF up at every
+       active reset.
+     - The bank's reset leg is driven by a NAND of RST and RANGE, so it stays
+       off in low range.
+     - ``powerdown`` prints the supply current at RANGE = 0 and RANGE = 1,
+       each judged against the 100 nA row.
+   * - R2-2
+     - high
+     - Low range, 833 nA. The period is 250 ns, so S toggles twice in every
+       500 ns clock and a synchronized sample of S reads the same as a dark
+       input.
+     - The counter counts PULSE with a 4-bit Gray counter in the pulse
+       domain, synchronized to CLK, whose differences add into a saturating
+       12-bit count.
+     - Project row ``counter_error`` (pulses every 250 ns) and the counter's
+       Icarus testbench.

@@ -1,0 +1,1 @@
+package ifneeded ormflux::measure 1.0 [list source [file join $dir ormflux_measure.tcl]]
