@@ -5,8 +5,6 @@
 Vdd vdd 0 {vdd}
 Vfix vfix 0 {vdd}
 * substrate of the rhigh resistor
-.global sub!
-Vsub sub! 0 0
 
 Xen en 0 ormflux_step v0=0 v1={vdd} td=1u
 Xdut en icmp idly ready vdd 0 ormflux_bias

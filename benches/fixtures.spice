@@ -17,7 +17,7 @@ Cref VREF VSS 10p
 .ends ormflux_vref
 
 * Digital step: v0 to v1 at td with a 2 ns edge, from 1 kOhm
-.subckt ormflux_step OUT VSS v0=0 v1=1.2 td=0 tedge=2n
+.subckt ormflux_step OUT VSS v0=0 v1=1.2 td=1n tedge=2n
 Vsrc src VSS pwl(0 {v0} {td} {v0} {td + tedge} {v1})
 Rsrc src OUT 1k
 .ends ormflux_step

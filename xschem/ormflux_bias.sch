@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bias: weak-inversion beta multiplier, start-up, power-down, ready} -300 -360 0 0 0.4 0.4 {}
+T {Beta-multiplier bias with start-up, power-down clamps and ready timer} -300 -360 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -240 0 0 {name=p1 lab=EN}
 C {opin.sym} -300 -210 0 0 {name=p2 lab=IBIAS_CMP}
 C {opin.sym} -300 -180 0 0 {name=p3 lab=IBIAS_DLY}
@@ -17,7 +17,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=PG}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VN}
-T {mirror, long L for output resistance} 30 -60 0 0 0.2 0.2 {}
+T {mirror unit, matched to the outputs} 30 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MP2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 0 0 0 {name=l5 lab=PG}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VDD}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 420 0 0 0 {name=l9 lab=VN}
 C {lab_pin.sym} 460 0 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 460 -30 0 0 {name=l11 lab=VN}
 C {lab_pin.sym} 460 30 0 0 {name=l12 lab=VSS}
-T {unit device, weak inversion} 470 -60 0 0 0.2 0.2 {}
+T {unit device in weak inversion} 470 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=MN2A l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 0 0 0 {name=l13 lab=VN}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=VSS}
@@ -51,10 +51,10 @@ C {lab_pin.sym} 1300 0 0 0 {name=l25 lab=VN}
 C {lab_pin.sym} 1340 0 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 1340 -30 0 0 {name=l27 lab=PG}
 C {lab_pin.sym} 1340 30 0 0 {name=l28 lab=RS}
-C {sg13g2_pr/rhigh.sym} 1540 0 0 0 {name=R1 w=0.5e-6 l=94e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1540 0 0 0 {name=R1 w=0.5e-6 l=94e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540 -30 0 0 {name=l29 lab=RS}
 C {lab_pin.sym} 1540 30 0 0 {name=l30 lab=RB}
-T {sets 200 nA: n UT ln4 / R} 1570 -60 0 0 0.2 0.2 {}
+T {sets 200 nA (n UT ln 4 / R)} 1570 -60 0 0 0.2 0.2 {}
 T {current outputs} 0 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPC l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l31 lab=PG}
@@ -109,13 +109,13 @@ C {lab_pin.sym} -20 750 0 0 {name=l63 lab=SU}
 C {lab_pin.sym} 20 750 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 20 720 0 0 {name=l65 lab=PG}
 C {lab_pin.sym} 20 780 0 0 {name=l66 lab=VN}
-T {kicks MP2 current into MN1} 30 690 0 0 0.2 0.2 {}
+T {start-up injection into MN1} 30 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 750 0 0 {name=MSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 750 0 0 {name=l67 lab=VN}
 C {lab_pin.sym} 240 750 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 240 720 0 0 {name=l69 lab=SU}
 C {lab_pin.sym} 240 780 0 0 {name=l70 lab=VSS}
-T {releases SU near half current} 250 690 0 0 0.2 0.2 {}
+T {pulls SU low as the loop comes up} 250 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 750 0 0 {name=MSP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l71 lab=EN_B}
 C {lab_pin.sym} 460 750 0 0 {name=l72 lab=VDD}

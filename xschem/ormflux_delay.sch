@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Delay: set-reset latch, current-starved reset timer, wake hold, drivers} -300 -360 0 0 0.4 0.4 {}
+T {Reset latch with current-starved delay, wake hold and drivers} -300 -360 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -240 0 0 {name=p1 lab=OUT}
 C {ipin.sym} -300 -210 0 0 {name=p2 lab=EN}
 C {ipin.sym} -300 -180 0 0 {name=p3 lab=READY}
@@ -14,13 +14,13 @@ C {opin.sym} -300 -90 0 0 {name=p6 lab=RST_B}
 C {opin.sym} -300 -60 0 0 {name=p7 lab=PULSE}
 C {iopin.sym} -300 -30 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 0 0 0 {name=p9 lab=VSS}
-T {wake hold: HOLD = NAND(EN, READY)} 0 -100 0 0 0.3 0.3 {}
+T {wake hold} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPH1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=EN}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=HOLD}
-T {minimum gates} 30 -60 0 0 0.2 0.2 {}
+T {HOLD = NAND(EN, READY)} 30 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MPH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 0 0 0 {name=l5 lab=READY}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VDD}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 1080 0 0 0 {name=l21 lab=HOLD}
 C {lab_pin.sym} 1120 0 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1120 -30 0 0 {name=l23 lab=ACT}
 C {lab_pin.sym} 1120 30 0 0 {name=l24 lab=VSS}
-T {set-dominant latch: QB = NOT(ACT (OUT + Q DB))} 0 150 0 0 0.3 0.3 {}
+T {set-dominant latch} 0 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNLO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l25 lab=OUT}
 C {lab_pin.sym} 20 250 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 20 220 0 0 {name=l27 lab=QB}
 C {lab_pin.sym} 20 280 0 0 {name=l28 lab=NL1}
-T {set by OUT} 30 190 0 0 0.2 0.2 {}
+T {OUT sets, and wins over the reset} 30 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 250 0 0 {name=MNLQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 250 0 0 {name=l29 lab=Q}
 C {lab_pin.sym} 240 250 0 0 {name=l30 lab=VSS}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1960 250 0 0 {name=l61 lab=QB}
 C {lab_pin.sym} 2000 250 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 2000 220 0 0 {name=l63 lab=Q}
 C {lab_pin.sym} 2000 280 0 0 {name=l64 lab=VSS}
-T {starved delay, falling edges only} 0 400 0 0 0.3 0.3 {}
+T {starved delay} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNREF l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l65 lab=IBIAS_DLY}
 C {lab_pin.sym} 20 500 0 0 {name=l66 lab=VSS}
@@ -131,13 +131,13 @@ C {sg13g2_pr/cap_cmim.sym} 880 500 0 0 {name=CD1 model=cap_cmim w=3.3u l=3.3u m=
 C {lab_pin.sym} 880 470 0 0 {name=l81 lab=X1}
 C {lab_pin.sym} 880 530 0 0 {name=l82 lab=VSS}
 T {delay load} 910 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 500 0 0 {name=MPT1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 500 0 0 {name=MPT1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 500 0 0 {name=l83 lab=X1}
 C {lab_pin.sym} 1120 500 0 0 {name=l84 lab=VDD}
 C {lab_pin.sym} 1120 470 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1120 530 0 0 {name=l86 lab=X1B}
-T {long L limits crowbar on the ramp} 1130 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 500 0 0 {name=MNT1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak pull-up: trips near the NMOS threshold} 1130 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 500 0 0 {name=MNT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 500 0 0 {name=l87 lab=X1}
 C {lab_pin.sym} 1340 500 0 0 {name=l88 lab=VSS}
 C {lab_pin.sym} 1340 470 0 0 {name=l89 lab=X1B}
@@ -161,12 +161,12 @@ C {lab_pin.sym} 2000 530 0 0 {name=l102 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2200 500 0 0 {name=CD2 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 470 0 0 {name=l103 lab=X2}
 C {lab_pin.sym} 2200 530 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2420 500 0 0 {name=MPT2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 500 0 0 {name=MPT2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 500 0 0 {name=l105 lab=X2}
 C {lab_pin.sym} 2440 500 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 2440 470 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 2440 530 0 0 {name=l108 lab=D}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 500 0 0 {name=MNT2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 500 0 0 {name=MNT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 500 0 0 {name=l109 lab=X2}
 C {lab_pin.sym} 2660 500 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 2660 470 0 0 {name=l111 lab=D}
