@@ -4,7 +4,6 @@
 
 Vdd vdd 0 {vdd}
 Vfix vfix 0 {vdd}
-* substrate of the rhigh resistor
 
 Xen en 0 ormflux_step v0=0 v1={vdd} td=1u
 Xdut en icmp idly ready vdd 0 ormflux_bias
@@ -24,7 +23,8 @@ set num_threads=1
 save v(vdd) v(en) v(ready) i(vdd) i(vcmp) i(vdly)
 tran 2n 5u uic
 
-* EN crosses VDD/2 halfway along its 2 ns edge
+* EN crosses VDD/2 halfway along its 2 ns edge; READY is taken after EN, as
+* the zero start can leave it high for a moment before RTB is pulled up
 let ten = 1u + 1n
 let vhalf = v(vdd)[0] / 2
 
@@ -32,7 +32,7 @@ meas tran m_icmp avg i(vcmp) from=4.5u to=5u
 meas tran m_idly avg i(vdly) from=4.5u to=5u
 meas tran m_idd avg i(vdd) from=4.5u to=5u
 meas tran m_ioff avg i(vdd) from=0.8u to=0.98u
-meas tran m_ready when v(ready)=vhalf rise=1
+meas tran m_ready when v(ready)=vhalf rise=1 td=1u
 
 * last exit from the 1% band around the final IBIAS_CMP current
 let err = abs(i(vcmp) - m_icmp) - 0.01 * abs(m_icmp)

@@ -23,9 +23,9 @@ foreach current 20e-9 53.2e-9 141.4e-9 376.1e-9 1e-6
   reset
   let period = 4e-12 * 0.30 / $current + 100e-9
   let tstop = 2.5e-6 + 3.6 * period
-  let tmax = period / 100
+  let tmax = period / 300
   tran 1n $&tstop 0 $&tmax
-  wrdata rst_$current.dat v(xdut.xcore.rst)
+  wrdata rst_{$current}.dat v(xdut.xcore.rst)
   destroy all
 end
 .endc

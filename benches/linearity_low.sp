@@ -23,9 +23,9 @@ foreach current 1e-9 2.66e-9 7.07e-9 18.8e-9 50e-9
   reset
   let period = 0.5e-12 * 0.30 / $current + 100e-9
   let tstop = 2.5e-6 + 3.6 * period
-  let tmax = period / 100
+  let tmax = period / 300
   tran 1n $&tstop 0 $&tmax
-  wrdata rst_$current.dat v(xdut.xcore.rst)
+  wrdata rst_{$current}.dat v(xdut.xcore.rst)
   destroy all
 end
 .endc

@@ -11,13 +11,13 @@ Xdut pd vref en range pulse s vdd 0 ormflux
 XCpulse pulse 0 cparasitic C=10f
 XCs s 0 cparasitic C=10f
 
-* wake hold and five periods of about 15 us
+* wake hold and five periods of about 15 us (17 us at the slow corner)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xcore.rst)
-tran 1n 82u 0 100n
+tran 1n 95u 0 200n
 wrdata rst.dat v(xdut.xcore.rst)
 .endc
 .end

@@ -14,13 +14,13 @@ XCs s 0 cparasitic C=10f
 * two pairs from the second falling edge of RST, less the photodiode's own current
 .control
 set num_threads=1
-save i(vdd) v(vdd) i(xpd.vmeter) v(xdut.xcore.rst)
-tran 1n 17u 0 20n
+save i(vdd) v(vdd) i(v.xpd.vmeter) v(xdut.xcore.rst)
+tran 1n 19u 0 20n
 let half = mean(v(vdd)) / 2
 meas tran m_start when v(xdut.xcore.rst)=$&half fall=2
 meas tran m_stop when v(xdut.xcore.rst)=$&half fall=6
 meas tran m_supply avg i(vdd) from=$&m_start to=$&m_stop
-meas tran m_photo avg i(xpd.vmeter) from=$&m_start to=$&m_stop
+meas tran m_photo avg i(v.xpd.vmeter) from=$&m_start to=$&m_stop
 let active = (-m_supply - m_photo) * 1e6
 let photo = m_photo * 1e9
 echo "photodiode_na = $&photo"

@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(xdut.xcore.rst)
-tran 1n 19u 0 20n
+tran 1n 20.5u 0 20n
 wrdata rst.dat v(en) v(xdut.xcore.rst)
 .endc
 .end

@@ -42,7 +42,9 @@ now. "Not yet built" names the part that will cover it.
      - Every corner, 50 nA, EN rising. Releasing RST at EN lets the
        preamplifier's start-up charge land on PD in the first period, 15% of
        it against the 1% row.
-     - RST is held high after EN until the bias block raises READY.
+     - RST is held high after EN until the bias block raises READY. The
+       READY timer also outlasts the comparator's own settling from
+       power-down, which the first cut did not (see the design notes).
      - ``wake`` at every corner. The planted fault that releases RST at EN is
        not yet built.
    * - DR-4
@@ -74,8 +76,10 @@ now. "Not yet built" names the part that will cover it.
        gates from that node and reports 17 to 26 degrees too much margin.
      - Loop gain by a probe that keeps the loading, capacitors across the
        sense resistors.
-     - ``cmfb`` at every corner. The planted fault that removes the sense
-       capacitors is not yet built.
+     - ``cmfb`` at every corner: Tian's probe between the CMFB output and the
+       load gates, in a copy of the comparator that the Makefile opens at
+       that point, and a common-mode step on the unopened comparator. The
+       planted fault that removes the sense capacitors is not yet built.
    * - DR-8
      - medium
      - typical, system bench. ngspice's Icarus shim binds vector bits by

@@ -7,7 +7,7 @@ namespace eval ::ormflux::measure {
     namespace export read_table crossings periods pair_means linefit \
         nonlinearity alternates split_pct worst_magnitude settled_pair \
         wake_figures mismatch_figures dark_error_pct fixture_dark_current reset_edges \
-        bench_env print_figures
+        bench_env print_figures tian_loop_gain phase_margin step_ringing
 }
 
 # Table written by ngspice wrdata with wr_singlescale and wr_vecnames
@@ -274,4 +274,137 @@ proc ::ormflux::measure::print_figures {figures} {
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }
+}
+
+# Loop gain by Tian's method from two AC runs of a probe at a break x|y:
+# a 0 V source from x to y (v(y) - v(x) = vinj) and a current source into x.
+# Run 1 injects vinj = 1, run 2 injects 1 A into x; each gives v(x) and the
+# probe's current (from y through the source to x), as complex {re im} pairs.
+# With N = vx1 + ip2 + 2 (ip2 vx1 - ip1 vx2), the loop gain is T = -N / (1 + N),
+# positive at low frequency for negative feedback; 1 + T vanishes at the
+# closed loop's poles, loading on both sides of the break included.
+proc ::ormflux::measure::tian_loop_gain {vx1 ip1 vx2 ip2} {
+    foreach value [list $vx1 $ip1 $vx2 $ip2] {
+        if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]]
+                || ![string is double -strict [lindex $value 1]]} {
+            error "complex value '$value' is not a pair of numbers"
+        }
+    }
+    lassign $vx1 a b
+    lassign $ip1 c d
+    lassign $vx2 e f
+    lassign $ip2 g h
+    # cross = ip2 vx1 - ip1 vx2
+    set crossRe [expr {($g * $a - $h * $b) - ($c * $e - $d * $f)}]
+    set crossIm [expr {($g * $b + $h * $a) - ($c * $f + $d * $e)}]
+    set nRe [expr {$a + $g + 2.0 * $crossRe}]
+    set nIm [expr {$b + $h + 2.0 * $crossIm}]
+    # T = -N / (1 + N)
+    set dRe [expr {1.0 + $nRe}]
+    set dIm $nIm
+    set size [expr {$dRe * $dRe + $dIm * $dIm}]
+    if {$size == 0.0} {
+        error "loop gain is infinite: 1 + N is zero"
+    }
+    return [list [expr {-($nRe * $dRe + $nIm * $dIm) / $size}] \
+        [expr {-($nIm * $dRe - $nRe * $dIm) / $size}]]
+}
+
+# Phase margin of a loop gain given at rising frequencies as {re im} pairs.
+# The phase is unwrapped from the lowest frequency, where the gain is reported
+# (low_gain_db) and must be above 1 with a phase within 90 degrees of 0. The
+# margin is 180 degrees less the phase lag where the magnitude first falls
+# through 1, log-interpolated between the two samples around it.
+proc ::ormflux::measure::phase_margin {frequencies gains} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $gains]} {
+        error "phase margin needs two or more frequencies with a gain each"
+    }
+    set previousFrequency ""
+    set magnitudes {}
+    set phases {}
+    set phase 0.0
+    foreach frequency $frequencies gain $gains {
+        if {![string is double -strict $frequency] || $frequency <= 0} {
+            error "frequency '$frequency' is not a positive number"
+        }
+        if {$previousFrequency ne "" && $frequency <= $previousFrequency} {
+            error "frequencies are not rising"
+        }
+        lassign $gain re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0.0} {
+            error "loop gain is zero at $frequency Hz"
+        }
+        set raw [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previousFrequency eq ""} {
+            set phase $raw
+        } else {
+            set step [expr {$raw - fmod($phase, 360.0)}]
+            set step [expr {$step - 360.0 * round($step / 360.0)}]
+            set phase [expr {$phase + $step}]
+        }
+        lappend magnitudes $magnitude
+        lappend phases $phase
+        set previousFrequency $frequency
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "loop gain is not above 1 at the lowest frequency"
+    }
+    if {abs([lindex $phases 0]) > 90.0} {
+        error "loop gain at the lowest frequency is not negative feedback"
+    }
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        set upper [lindex $magnitudes $i]
+        if {$upper <= 1.0} {
+            set lower [lindex $magnitudes [expr {$i - 1}]]
+            set share [expr {log($lower) / (log($lower) - log($upper))}]
+            set f0 [lindex $frequencies [expr {$i - 1}]]
+            set f1 [lindex $frequencies $i]
+            set p0 [lindex $phases [expr {$i - 1}]]
+            set p1 [lindex $phases $i]
+            return [dict create \
+                phase_margin_deg [expr {180.0 + $p0 + $share * ($p1 - $p0)}] \
+                unity_gain_mhz [expr {1e-6 * $f0 * ($f1 / $f0) ** $share}] \
+                low_gain_db [expr {20.0 * log10([lindex $magnitudes 0])}]]
+        }
+    }
+    error "loop gain does not fall through 1 below [lindex $frequencies end] Hz"
+}
+
+# Ringing of a step response that starts at the first sample: the peak's
+# excursion beyond the final value and the deepest swing back past it after the
+# peak, both over the step's size (final less first), in percent. The final
+# value is the last sample.
+proc ::ormflux::measure::step_ringing {times values} {
+    if {[llength $times] < 3 || [llength $times] != [llength $values]} {
+        error "a step response needs three or more samples"
+    }
+    set first [lindex $values 0]
+    set final [lindex $values end]
+    set size [expr {$final - $first}]
+    if {$size == 0.0} {
+        error "the step has no size"
+    }
+    set sign [expr {$size > 0 ? 1.0 : -1.0}]
+    set peak 0.0
+    set peakIndex 0
+    set index 0
+    foreach value $values {
+        set beyond [expr {$sign * ($value - $final)}]
+        if {$beyond > $peak} {
+            set peak $beyond
+            set peakIndex $index
+        }
+        incr index
+    }
+    set back 0.0
+    foreach value [lrange $values $peakIndex end] {
+        set under [expr {$sign * ($final - $value)}]
+        if {$under > $back} {
+            set back $under
+        }
+    }
+    return [dict create \
+        peak_pct [expr {100.0 * $peak / abs($size)}] \
+        undershoot_pct [expr {100.0 * $back / abs($size)}]]
 }

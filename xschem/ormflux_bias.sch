@@ -152,29 +152,29 @@ C {lab_pin.sym} 20 1000 0 0 {name=l92 lab=VDD}
 C {lab_pin.sym} 20 970 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 20 1030 0 0 {name=l94 lab=RTA}
 T {timer runs once start-up is off} 30 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1000 0 0 {name=MPR l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1000 0 0 {name=MPRA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 1000 0 0 {name=l95 lab=PG}
 C {lab_pin.sym} 240 1000 0 0 {name=l96 lab=VDD}
 C {lab_pin.sym} 240 970 0 0 {name=l97 lab=RTA}
-C {lab_pin.sym} 240 1030 0 0 {name=l98 lab=RT}
-T {charges the timer from the bias} 250 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 440 1000 0 0 {name=CR model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 1030 0 0 {name=l98 lab=RT1}
+T {charges the timer: three bias units in series, a third of the bias current, which follows the comparator's settling over the corners better than one narrow device} 250 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 440 1000 0 0 {name=CR model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 440 970 0 0 {name=l99 lab=RT}
 C {lab_pin.sym} 440 1030 0 0 {name=l100 lab=VSS}
-T {timer capacitor} 470 940 0 0 0.2 0.2 {}
+T {timer capacitor, 84 fF: READY only once the comparator has settled from power-down (0.8 us typical, 0.4 us fast, 1.4 us slow)} 470 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1000 0 0 {name=MNR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1000 0 0 {name=l101 lab=EN_B}
 C {lab_pin.sym} 680 1000 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 680 970 0 0 {name=l103 lab=RT}
 C {lab_pin.sym} 680 1030 0 0 {name=l104 lab=VSS}
 T {clears the timer} 690 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1000 0 0 {name=MPR1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1000 0 0 {name=MPR1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1000 0 0 {name=l105 lab=RT}
 C {lab_pin.sym} 900 1000 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 900 970 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 900 1030 0 0 {name=l108 lab=RTB}
-T {long L limits crowbar on the slow ramp} 910 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1000 0 0 {name=MNR1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L: RT ramps slowly and then rests 0.35 V under VDD, and 0.5u devices drew 1.5 uA there} 910 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1000 0 0 {name=MNR1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 1000 0 0 {name=l109 lab=RT}
 C {lab_pin.sym} 1120 1000 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 1120 970 0 0 {name=l111 lab=RTB}
@@ -218,3 +218,26 @@ C {lab_pin.sym} 1540 1280 0 0 {name=l136 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1760 1250 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1760 1220 0 0 {name=l137 lab=READY}
 C {lab_pin.sym} 1760 1280 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MPRB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1000 0 0 {name=l95b lab=PG}
+C {lab_pin.sym} 1620 1000 0 0 {name=l96b lab=VDD}
+C {lab_pin.sym} 1620 970 0 0 {name=l97b lab=RT1}
+C {lab_pin.sym} 1620 1030 0 0 {name=l98b lab=RT2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1000 0 0 {name=MPRC l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 1000 0 0 {name=l95c lab=PG}
+C {lab_pin.sym} 1840 1000 0 0 {name=l96c lab=VDD}
+C {lab_pin.sym} 1840 970 0 0 {name=l97c lab=RT2}
+C {lab_pin.sym} 1840 1030 0 0 {name=l98c lab=RT}
+T {timer hand-over} 0 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1400 0 0 {name=MSWD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1400 0 0 {name=l144 lab=RTB}
+C {lab_pin.sym} 500 1400 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 500 1370 0 0 {name=l146 lab=RT}
+C {lab_pin.sym} 500 1430 0 0 {name=l147 lab=DUM}
+T {after READY the timer current goes into a dummy diode, so RT stops short of VDD and the timer devices stay saturated: going into triode they pulled 2% out of the bias} 510 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1400 0 0 {name=MND l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1400 0 0 {name=l148 lab=DUM}
+C {lab_pin.sym} 760 1400 0 0 {name=l149 lab=VSS}
+C {lab_pin.sym} 760 1370 0 0 {name=l150 lab=DUM}
+C {lab_pin.sym} 760 1430 0 0 {name=l151 lab=VSS}
+T {dummy diode} 770 1340 0 0 0.2 0.2 {}

@@ -114,11 +114,11 @@ T {sense resistors, 2 MOhm sets the gain} 1080 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1240 600 0 0 {name=RSB w=0.5e-6 l=720e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 570 0 0 {name=l67 lab=PB}
 C {lab_pin.sym} 1240 630 0 0 {name=l68 lab=CMS}
-C {sg13g2_pr/cap_cmim.sym} 1440 600 0 0 {name=CSA model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 600 0 0 {name=CSA model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 570 0 0 {name=l69 lab=PA}
 C {lab_pin.sym} 1440 630 0 0 {name=l70 lab=CMS}
-T {sense bypass} 1480 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1640 600 0 0 {name=CSB model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+T {sense bypass, 24 fF: well above the gate of MCB, so the tap keeps its gain up to the loop's unity gain (PM 46 deg with 6 fF)} 1480 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 600 0 0 {name=CSB model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1640 570 0 0 {name=l71 lab=PB}
 C {lab_pin.sym} 1640 630 0 0 {name=l72 lab=CMS}
 T {Common-mode feedback} 0 810 0 0 0.3 0.3 {}

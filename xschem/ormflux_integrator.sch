@@ -12,8 +12,8 @@ C {ipin.sym} -300 -150 0 0 {name=p4 lab=RST_B}
 C {ipin.sym} -300 -120 0 0 {name=p5 lab=RANGE}
 C {iopin.sym} -300 -90 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MRPD l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PD leg: 0.5 pF to VDD in the reset width; thick oxide for low off current into PD} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MRPD l=0.45u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PD leg, 3u in two fingers: PD settles to VDD well inside the reset width (1.5u left 2.3 mV, 0.7% of the gap, so the first period after wake-up ran long); thick oxide for low off current into PD} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=RST_B}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VDD}
