@@ -16,15 +16,20 @@ XCs s 0 cparasitic C=10f
 .control
 set num_threads=1
 save i(vdd)
+let m_range = vector(2)
 foreach level 0 1
   alterparam range_level = $level
   reset
   tran 10n 20u 0 100n
   meas tran m_supply avg i(vdd) from=10u to=20u
-  let current = -m_supply * 1e9
-  echo "range = $level"
-  echo "current_na = $&current"
-  destroy all
+  let m_range[$level] = -m_supply * 1e9
+  destroy tran1
 end
+let current_low = m_range[0]
+let current_high = m_range[1]
+let current = vecmax(m_range)
+echo "current_low_na = $&current_low"
+echo "current_high_na = $&current_high"
+echo "current_na = $&current"
 .endc
 .end

@@ -126,8 +126,9 @@ now. "Not yet built" names the part that will cover it.
        active reset.
      - The bank's reset leg is driven by a NAND of RST and RANGE, so it stays
        off in low range.
-     - ``powerdown`` prints the supply current at RANGE = 0 and RANGE = 1,
-       each judged against the 100 nA row.
+     - Project row ``powerdown_low_range``. The ``powerdown`` bench prints
+       the supply current at RANGE = 0 and RANGE = 1 apart, and
+       ``powerdown_current`` takes the larger of the two.
    * - R2-2
      - high
      - Low range, 833 nA. The period is 250 ns, so S toggles twice in every

@@ -38,18 +38,45 @@ the preamplifier offset, and a pair of periods is free of it.
 ## Results
 
 Every figure below is from the schematic at the typical corner (tt, 1.2 V,
-27 C), with the kit's junction areas and estimated wire loads, from the runs
-named. A row that is not met is listed in `signoff/pending` with its best
-figure.
+27 C unless the row says 70 C), with the kit's junction areas and estimated
+wire loads. All come from the whole `signoff run signoff/ormflux.toml` of
+`.ci/run` (its `build/signoff/ormflux/spec/values.csv` and the run folders
+beside it); `signoff sim signoff/ormflux.toml BENCH --corner typical` repeats
+any one of them. A row that is not met, and every part not built yet, is
+listed in `signoff/pending`.
 
-| Figure | Value | Limit | Run |
+| Figure | Value | Limit | Bench |
 |---|---|---|---|
-RESULTS_TABLE
+| Count in one 512-cycle window, 50 nA, low range | 79 (308.6 kHz) | | system |
+| Count against the ideal (system_count) | 0.926 | 0.85 to 1.15 | system |
+| Nonlinearity, low range, 1 to 50 nA | 0.56% | 3% | linearity_low |
+| Gain, low range | 0.927 | 0.8 to 1.2 | linearity_low |
+| Nonlinearity, high range, 20 nA to 1 uA | 1.04% | 3% | linearity_high |
+| Gain, high range | 0.920 | 0.8 to 1.2 | linearity_high |
+| Pair period sigma over mean, 10 nA, 30 samples | 0.36% | 0.5% | mismatch |
+| Samples that alternate | 30 of 30 | 90% | mismatch |
+| Sigma of the split between T1 and T2 (stretch) | 2.50% | | mismatch |
+| First period ends after EN, 50 nA | 4.05 us | 5 us | wake |
+| First period against the fifth | 0.09% | 1% | wake |
+| EN to the first complete period (stretch) | 0.82 us | 2 us | wake |
+| CMFB phase margin (unity gain at 7.4 MHz) | 73.5 deg | 50 deg | cmfb |
+| Bias within 1% of final after EN | 0.22 us | 1 us | bias |
+| Active current less the photocurrent, 50 nA | 4.18 uA | 10 uA | supply |
+| Power-down current (fast_hot, low and high range) | 72.2 and 77.7 nA | 100 nA | powerdown |
+| 200 pA against the ideal, 70 C (stretch) | 13.3% | 5% | dark |
+| Leakage into PD at VDD - 0.15 V | 0.015 nA | 0.25 nA | leakage |
+| Comparator OUT low and high, share of VDD | 0.0% and 100% | 10% and 90% | comparator |
+| Reset width | 39.3 ns | 25 to 60 ns | delay |
+| Counter in d_cosim against the exact count | 0 | 0 | counter |
 
-The alternation in one mismatch sample (`signoff sim signoff/ormflux.toml
-mismatch --corner typical`, sample 1, 10 nA, low range): T1 = 15.648 us,
-T2 = 15.183 us, pair average 15.415 us. The split is 3.0% of the period, and
-the pair carries none of it.
+The power-down row is set at the fast corner (fast_hot, 70 C), so its figure
+comes from that corner. The 200 pA row misses its stretch limit because of
+the leakage into PD at 70 C. The other corners are in the same run. Their
+worst figures are printed by CI, and the close ones are on the pending list.
+
+The alternation in one mismatch sample (`mismatch`, typical, sample 1, 10 nA,
+low range): T1 = 15.788 us, T2 = 15.319 us, and the pair average is
+15.553 us. The split is 3.0% of the period, and the pair carries none of it.
 
 CI_CPU_LINE
 
@@ -59,12 +86,12 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the netlists and the counter, then runs the whole channel at the typical corner (50 nA, low range, one 512-cycle window) and prints its count and frequency |
-| `make test` | builds everything and runs the project's tests: the Tcl measurement suite (tcltest) and the counter's Icarus testbench |
+| `bash tools/setup.sh && make run` | installs the Debian packages that are missing, builds the netlists and the counter, then runs the whole channel at the typical corner (50 nA, low range, one 512-cycle window) and prints its count and frequency |
+| `bash tools/setup.sh && make -j8 test` | installs what is missing, builds everything and runs the project's tests: the Tcl measurement suite (tcltest) and the counter's Icarus testbench |
 
-`bash .ci/run` is what CI runs: it installs what it needs, calls `make test`,
-runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+`bash .ci/run` is what CI runs. It calls the test command above, runs
+`signoff run` on each configuration in `signoff/` and prints
+`signoff/pending`. Its last line counts the project's own tests.
 
 ## Tools
 
@@ -86,6 +113,7 @@ Verilog, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `tests/` | tcltest suites, the counter testbench, test cases |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design notes |
+| `tools/setup.sh` | installs the packages that the build and tests need |
 | `Makefile` | netlists, the counter for d_cosim, the cmfb bench's loop-opened comparator copy, tests |
 
 The counter counts PULSE rather than transitions of S. A synchronized sample of
