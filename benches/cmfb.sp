@@ -65,8 +65,8 @@ let ip2_re = real(ip2)
 let ip2_im = imag(ip2)
 wrdata tian.dat f vx1_re vx1_im ip1_re ip1_im vx2_re vx2_im ip2_re ip2_im
 
-* common-mode step on the closed loop
-tran 1n 0.65u 0.1u
+* common-mode step on the closed loop, saved from the start of the step
+tran 1n 0.65u 0.15u
 let cm = (v(xstep.pa) + v(xstep.pb)) / 2
 wrdata cmstep.dat cm
 .endc

@@ -4,9 +4,6 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require ormflux::measure
 namespace import ::ormflux::measure::*
 
-# the deck's current step into PA and PB starts here
-set stepTime 0.15e-6
-
 if {[catch {
     set run [bench_env]
     set tian [read_table [file join [dict get $run dir] tian.dat]]
@@ -27,15 +24,7 @@ if {[catch {
     if {![dict exists $step cm]} {
         error "cmstep.dat has no column cm"
     }
-    set times {}
-    set values {}
-    foreach time [dict get $step time] value [dict get $step cm] {
-        if {$time >= $stepTime} {
-            lappend times $time
-            lappend values $value
-        }
-    }
-    dict for {name value} [step_ringing $times $values] {
+    dict for {name value} [step_ringing [dict get $step time] [dict get $step cm]] {
         dict set figures cm_step_$name $value
     }
     print_figures $figures
