@@ -79,7 +79,7 @@ low range): T1 = 15.788 us, T2 = 15.319 us, and the pair average is
 15.553 us. The split is 3.0% of the period, and the pair carries none of it.
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8
-cores) took 2005 CPU seconds in 458 s of wall time. Two runs are over their
+cores) took 2029 CPU seconds in 462 s of wall time. Two runs are over their
 CPU budgets, each mismatch sample (13 to 14 s against 10 s) and the system run
 (257 s against 180 s), and both are on the pending list.
 
