@@ -1,12 +1,48 @@
-# CMFB figures: loop gain by Tian's method, its phase margin, and the ringing
-# of the closed loop's common-mode step as a cross-check
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+# CMFB bench: opens the loop in the comparator under test, runs the deck, and
+# prints the loop's phase margin and the ringing of a closed-loop CM step
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
 package require ormflux::measure
 namespace import ::ormflux::measure::*
 
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 if {[catch {
     set run [bench_env]
-    set tian [read_table [file join [dict get $run dir] tian.dat]]
+    set folder [dict get $run dir]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+            error "$name does not name a readable file"
+        }
+    }
+
+    # opened copy and deck
+    set netlist $::env(SIGNOFF_NETLIST)
+    set cmcut [file join $folder ormflux_comparator_cmcut.spice]
+    spill $cmcut "* $netlist with the loop opened at the load gates\n[open_load_gates [slurp $netlist]]"
+    spill [file join $folder cmfb.sp] [string map [list \
+        {$SIGNOFF_HEADER} $::env(SIGNOFF_HEADER) {$SIGNOFF_NETLIST} $netlist \
+        {$ROOT} $root {$CMCUT} $cmcut] [slurp [file join $root benches cmfb.sp]]]
+
+    # ngspice's own output goes to the log, where its errors void the run
+    file delete [file join $folder tian.dat] [file join $folder cmstep.dat]
+    cd $folder
+    if {[catch {exec ngspice -b cmfb.sp >@ stdout 2>@ stderr}]} {
+        error "ngspice failed on [file join $folder cmfb.sp]"
+    }
+
+    set tian [read_table tian.dat]
     foreach column {f vx1_re vx1_im ip1_re ip1_im vx2_re vx2_im ip2_re ip2_im} {
         if {![dict exists $tian $column]} {
             error "tian.dat has no column $column"
@@ -20,7 +56,7 @@ if {[catch {
     }]
     set figures [phase_margin [dict get $tian f] $gains]
 
-    set step [read_table [file join [dict get $run dir] cmstep.dat]]
+    set step [read_table cmstep.dat]
     if {![dict exists $step cm]} {
         error "cmstep.dat has no column cm"
     }

@@ -28,6 +28,14 @@ Vsrc src VSS pulse(0 {vhigh} {td} {tedge} {tedge} {period/2 - tedge} {period})
 Rsrc src OUT 1k
 .ends ormflux_clock
 
+* Clock with smooth edges: 50% duty, about 3.5 ns from 10% to 90%, from 1 kOhm.
+* A tanh of a sine has no corners, so the simulator sets no breakpoint at each
+* edge and long runs do not restart their time step 1000 times.
+.subckt ormflux_clock_smooth OUT VSS vhigh=1.2 period=500n td=0 sharpness=0.02
+Bsrc src VSS V={vhigh / 2} * (1 + tanh(sin(2 * pi * (time - {td}) / {period}) / {sharpness}))
+Rsrc src OUT 1k
+.ends ormflux_clock_smooth
+
 * Bias current from VDD into a block's diode, 1 GOhm and 50 fF of source impedance
 .subckt ormflux_ibias OUT VDD i=200n
 Isrc VDD OUT {i}

@@ -12,10 +12,10 @@ XCpulse pulse 0 cparasitic C=10f
 XCs s 0 cparasitic C=10f
 
 * Clock, reset and window start
-* CLK rises through VDD/2 at 1 ns + k x 500 ns. START rises at 6.2 us, after
-* the wake-up period, so the window is taken at the CLK edge of 6.501 us and
+* CLK rises through VDD/2 at k x 500 ns. START rises at 6.2 us, after
+* the wake-up period, so the window is taken at the CLK edge of 6.5 us and
 * done rises 514 cycles later, at 263.5 us.
-xclock clk_in 0 ormflux_clock vhigh={vdd} period=500n td=0
+xclock clk_in 0 ormflux_clock_smooth vhigh={vdd} period=500n td=0
 xreset rst_n_in 0 ormflux_step v1={vdd} td=100n
 xstart start_in 0 ormflux_step v1={vdd} td=6.2u
 
@@ -34,6 +34,9 @@ abridge_out [done c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 * ideal count: 50 nA x 256 us / (0.5 pF x 0.30 V) = 85.33
 .control
 set num_threads=1
+* A charge tolerance of 3e-15 C in place of 1e-16 C takes a third fewer points
+* a reset. On 20 periods at typical it moved the 20th reset by 5 ns in 62 us.
+option chgtol=3e-15
 save done_out c0_out c1_out c2_out c3_out c4_out c5_out c6_out c7_out c8_out c9_out c10_out c11_out
 tran 10n 265u 0 50n
 let last = length(time) - 1

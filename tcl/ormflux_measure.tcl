@@ -7,7 +7,8 @@ namespace eval ::ormflux::measure {
     namespace export read_table crossings periods pair_means linefit \
         nonlinearity alternates split_pct worst_magnitude settled_pair \
         wake_figures mismatch_figures dark_error_pct fixture_dark_current reset_edges \
-        bench_env print_figures tian_loop_gain phase_margin step_ringing
+        bench_env print_figures tian_loop_gain phase_margin step_ringing \
+        open_load_gates
 }
 
 # Table written by ngspice wrdata with wr_singlescale and wr_vecnames
@@ -407,4 +408,154 @@ proc ::ormflux::measure::step_ringing {times values} {
     return [dict create \
         peak_pct [expr {100.0 * $peak / abs($size)}] \
         undershoot_pct [expr {100.0 * $back / abs($size)}]]
+}
+
+# Copy of the comparator's subcircuit with the gates of its PMOS loads moved to
+# a new first port, CMFB_G, to break the common-mode loop for a probe. The loads
+# are found by their terminals, so an extracted netlist's renumbered devices and
+# finger pieces move too. Returns the renamed subcircuit alone.
+proc ::ormflux::measure::open_load_gates {text {cell ormflux_comparator}} {
+    set lines [split $text \n]
+
+    # statements, joined over continuation lines, as tokens {line start end}
+    set statements {}
+    set current {}
+    set index 0
+    foreach line $lines {
+        if {[regexp {^\s*(\*|$)} $line]} {
+            incr index
+            continue
+        }
+        set offset 0
+        if {[regexp -indices {^\s*\+} $line plus]} {
+            if {$current eq ""} {
+                error "line [expr {$index + 1}] continues nothing"
+            }
+            set offset [expr {[lindex $plus 1] + 1}]
+        } elseif {$current ne ""} {
+            lappend statements $current
+            set current {}
+        }
+        foreach span [regexp -all -inline -indices -start $offset {\S+} $line] {
+            lappend current [list $index {*}$span]
+        }
+        incr index
+    }
+    if {$current ne ""} {
+        lappend statements $current
+    }
+
+    # the subcircuit's statements, outside any nested definition
+    set first ""
+    set last ""
+    set body {}
+    set depth 0
+    foreach statement $statements {
+        set words [lmap token $statement {
+            lassign $token line start end
+            string tolower [string range [lindex $lines $line] $start $end]
+        }]
+        set keyword [lindex $words 0]
+        if {$depth == 0} {
+            if {$keyword eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+                if {$first ne ""} {
+                    error "subcircuit $cell is defined twice"
+                }
+                set first $statement
+                set ports [lrange $words 2 end]
+                set depth 1
+            }
+            continue
+        }
+        if {$keyword eq ".subckt"} {
+            incr depth
+        } elseif {$keyword eq ".ends"} {
+            incr depth -1
+            if {$depth == 0} {
+                set last $statement
+                continue
+            }
+        }
+        if {$depth == 1} {
+            lappend body [list $statement $words]
+        }
+    }
+    if {$first eq ""} {
+        error "no subcircuit $cell in the netlist"
+    }
+    if {$last eq ""} {
+        error "subcircuit $cell has no .ends"
+    }
+
+    if {"cmfb_g" in $ports} {
+        error "subcircuit $cell already has a port CMFB_G"
+    }
+
+    # loads: drain PA or PB, gate CMFB, source and bulk VDD. Drain and source
+    # are taken in either order because extraction cannot tell them apart.
+    set gates [dict create pa {} pb {}]
+    foreach item $body {
+        lassign $item statement words
+        if {"cmfb_g" in $words} {
+            error "subcircuit $cell already has a net CMFB_G"
+        }
+        if {![regexp {^[xm]} [lindex $words 0]]} {
+            continue
+        }
+        set model [expr {[llength $words] - 1}]
+        for {set i 1} {$i < [llength $words]} {incr i} {
+            set word [lindex $words $i]
+            if {[string first = $word] == 0} {
+                set model [expr {$i - 2}]
+                break
+            } elseif {[string first = $word] > 0} {
+                set model [expr {$i - 1}]
+                break
+            }
+        }
+        if {$model != 5 || [lindex $words 5] ne "sg13_lv_pmos"} {
+            continue
+        }
+        lassign [lrange $words 1 4] drain gate source bulk
+        if {$gate ne "cmfb" || $bulk ne "vdd"} {
+            continue
+        }
+        foreach side {pa pb} {
+            if {[lsort [list $drain $source]] eq [list $side vdd]} {
+                dict lappend gates $side [lindex $statement 2]
+            }
+        }
+    }
+    foreach side {pa pb} {
+        if {[dict get $gates $side] eq ""} {
+            error "no load on [string toupper $side] in $cell: no sg13_lv_pmos with drain [string toupper $side], gate CMFB, source and bulk VDD"
+        }
+    }
+
+    # edits, applied from the end of each line
+    set edits [dict create]
+    foreach token [concat {*}[dict values $gates]] {
+        dict lappend edits [lindex $token 0] [list {*}[lrange $token 1 2] CMFB_G]
+    }
+    lassign [lindex $first 1] line start end
+    set name [string range [lindex $lines $line] $start $end]
+    dict lappend edits $line [list $start $end "${name}_cmcut CMFB_G"]
+    if {[llength $last] > 1} {
+        lassign [lindex $last 1] line start end
+        if {[string equal -nocase [string range [lindex $lines $line] $start $end] $cell]} {
+            dict lappend edits $line [list $start $end ${name}_cmcut]
+        }
+    }
+    dict for {line changes} $edits {
+        set edited [lindex $lines $line]
+        foreach change [lsort -integer -decreasing -index 0 $changes] {
+            lassign $change start end replacement
+            set edited [string replace $edited $start $end $replacement]
+        }
+        lset lines $line $edited
+    }
+
+    set top [lindex $first 0 0]
+    set bottom [lindex $last end 0]
+    return [join [lrange $lines $top $bottom] \n]\n
 }

@@ -1,0 +1,9 @@
+.subckt ormflux_comparator_cmcut CMFB_G
++ VIN VREF S S_B IBIAS_CMP EN OUT VDD VSS
+XMLA PA
+* load on PA
++ CMFB_G VDD VDD sg13_lv_pmos
++ w=5u l=0.5u ng=5
+XMLB PB CMFB_G VDD
++VDD sg13_lv_pmos w=5u l=0.5u ng=5
+.ends
