@@ -10,7 +10,7 @@ CONFIG := signoff/ormflux.toml
 
 .PHONY: all netlists cosim run test tcltest signoff clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,25 @@ build/logic/counter_tb.vvp: tests/counter_tb.sv rtl/ormflux_counter.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s counter_tb -o $@ $^
 
+# Drawn comparator. Magic places the kit's devices and draws the wires, and
+# the rhigh implants that Magic's GDS leaves out are added after it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-png
+layout: build/layout/ormflux_comparator.gds
+
+build/layout/ormflux_comparator.gds: layout/ormflux_comparator.tcl layout/rhigh_implants.py
+	@mkdir -p build/layout
+	@rm -f build/layout/ormflux_comparator.magic.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ormflux_comparator.tcl \
+	  < /dev/null > magic.log 2>&1 || { grep '^layout:' magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_implants.py build/layout/ormflux_comparator.magic.gds $@ ormflux_comparator
+
+layout-png: doc/ormflux_comparator_layout.png
+
+doc/ormflux_comparator_layout.png: build/layout/ormflux_comparator.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@ 1000
+
 run: all
 	signoff sim $(CONFIG) system --corner typical
 
@@ -53,3 +72,24 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Mismatch breakdown at typical: mismatch kept in one group of devices at a
+# time (tools/mismatch_breakdown.tcl), 10 samples each, outside CI
+BREAKDOWN_GROUPS := all integrator preamp second swaps sense bias delay
+BREAKDOWN_SAMPLES := 10
+
+.PHONY: mismatch-breakdown crossings
+mismatch-breakdown: netlists
+	rm -rf build/breakdown
+	for group in $(BREAKDOWN_GROUPS); do \
+	  tclsh tools/mismatch_breakdown.tcl netlists build/xschem build/breakdown/netlists/$$group $$group && \
+	  signoff sim $(CONFIG) mismatch -D netlists=build/breakdown/netlists/$$group --corner typical \
+	    --samples $(BREAKDOWN_SAMPLES) -j 4 --out build/breakdown/runs/$$group || exit 1; \
+	done
+	tclsh tools/mismatch_breakdown.tcl table build/breakdown/runs $(BREAKDOWN_GROUPS) > build/breakdown/table.rst
+	cat build/breakdown/table.rst
+
+# Block benches at the crossings of the specification's ranges, outside CI
+crossings: all
+	signoff run crossings/ormflux_crossings.toml; \
+	tclsh tools/crossings_table.tcl build/signoff/ormflux_crossings $$(git rev-parse --short HEAD) > doc/crossings.rst

@@ -43,6 +43,7 @@ let t_high = 3.75u
 * S = 0
 let m_cross = -1
 let m_trip = -1
+* a failed measure leaves -1; OUT at VSS can read a few nV below 0
 let m_low = -1
 let m_high = -1
 let m_vds = -1
@@ -50,18 +51,19 @@ let m_idd = 1
 let vgap = v(VIN0) - v(VREF)
 let vds = min(v(xdut0.pa), v(xdut0.pb)) - v(xdut0.tail)
 meas tran m_cross when vgap=0 fall=1
-meas tran m_trip when v(OUT0)=$&half rise=1
+* OUT blips high while EN rises, so the trip is searched after 1 us
+meas tran m_trip when v(OUT0)=$&half rise=1 td=1u
 meas tran m_low find v(OUT0) at=$&t_low
 meas tran m_high find v(OUT0) at=$&t_high
 meas tran m_idd avg i(Vdd0) from=1.5u to=2.5u
 if m_cross > 0
   meas tran m_vds find vds at=$&m_cross
 end
-if m_low >= 0
+if m_low > -0.5
   let pct = 100*m_low/supply
   echo "out_low_pct = $&pct"
 end
-if m_high >= 0
+if m_high > -0.5
   let pct = 100*m_high/supply
   echo "out_high_pct = $&pct"
 end
@@ -88,18 +90,18 @@ let m_idd = 1
 let vgap = v(VIN1) - v(VREF)
 let vds = min(v(xdut1.pa), v(xdut1.pb)) - v(xdut1.tail)
 meas tran m_cross when vgap=0 fall=1
-meas tran m_trip when v(OUT1)=$&half rise=1
+meas tran m_trip when v(OUT1)=$&half rise=1 td=1u
 meas tran m_low find v(OUT1) at=$&t_low
 meas tran m_high find v(OUT1) at=$&t_high
 meas tran m_idd avg i(Vdd1) from=1.5u to=2.5u
 if m_cross > 0
   meas tran m_vds find vds at=$&m_cross
 end
-if m_low >= 0
+if m_low > -0.5
   let pct = 100*m_low/supply
   echo "out_low_pct = $&pct"
 end
-if m_high >= 0
+if m_high > -0.5
   let pct = 100*m_high/supply
   echo "out_high_pct = $&pct"
 end

@@ -122,3 +122,112 @@ that inverter now has 4 um long devices. Results
 
 The margin to the 5 us row at slow_cold is small, so the comparator's wake-up
 settling is the next thing to shorten.
+
+Pair-period sigma: the input device carried the tail's kick onto PD
+-------------------------------------------------------------------
+
+The first cut's pair sigma was 0.36, 0.43 and 0.33% at typical, slow_cold
+and fast_hot. The preamplifier offset did cancel (split sigma 2.5%), so the
+rest had to be time that both periods of a pair share. ``make
+mismatch-breakdown`` keeps the mismatch of one group of devices at a time
+(``mm_ok=0`` on the rest, 10 samples at typical). On the first cut it gave
+0.125% from the regenerative stage, 0.117% from the preamplifier's core,
+0.003% from the swap switches, 0.001% from the sense network, 0.098% from the
+bias block and 0.212% from the delay block and toggle.
+
+The delay block's share pointed at the reset. A run of the channel at 10 nA
+with the delay capacitors 10% larger made the reset 4.06 ns longer and moved
+the pair period by 27 ns, and PD started 0.45 mV higher. Saving PD, TAIL, PA
+and PB through a reset showed why. The PD side of the preamplifier goes from
+balanced to 0.3 V of overdrive at every reset, so the tail node falls by
+0.14 V over 30 ns while the CMFB loop settles. The input device's Cgs carries
+that onto PD through the reset switch's on resistance, so PD was still 0.5 mV
+short of VDD and rising 0.07 mV/ns when RST fell. Whatever moved the reset
+width or the tail's settling (delay, bias, tail current) moved the start
+voltage of every period by the same amount.
+
+A reset switch 8 um wide (instead of 3) with a charge-cancelling dummy only
+brought the 27 ns to 17.5 ns. Cutting the coupling itself worked: the input
+pair is now 2/0.5 um instead of 4/1 um (the same W/L, so the same gm and
+preamplifier gain, and a quarter of the gate), and the same 4.06 ns of reset
+moves the pair by 5.8 ns, of which 4.06 ns is the reset itself. The preamplifier
+offset doubles (split sigma 4.2%), and it still cancels.
+
+The regenerative stage's offset does not cancel, because it comes after the
+interstage swap. A gate offset of 3 mV on one device at a 10 nA ramp moved
+the pair period by 9.5 ns for MRA (the preamplifier gain is only 14), 4.8 ns
+for MXA, 3.2 ns for MDA and 2 ns for MLRA. The regenerative pair is now
+4/1 um (was 1/1), the diode loads 2/2 um and the cross pair 1.4/2 um, which
+halves that share. Longer preamplifier loads did not raise the gain, which
+the 2 MOhm sense resistors set.
+
+Results, schematic, 30 samples (``signoff sim signoff/ormflux.toml mismatch``
+on the netlists of this change): 0.138% at typical, 0.228% at slow_cold and
+0.129% at fast_hot, alternation in every sample.
+
+Wake-up: the tail mirror and the READY timer
+--------------------------------------------
+
+At slow_cold the first period ended at 4.86 us, with READY at 1.41 us. Saving
+the comparator's nodes through wake-up showed NBIAS, with 69 um2 of gate on
+it, settling 0.65 us after EN, and the tail, PA and CMFB following it up to
+1.2 us. The tail mirror is now 2 um long instead of 4 (half the gate), and
+the READY timer capacitor 63 fF instead of 84 fF. With the smaller input
+pair, what the comparator still moves after READY puts a quarter of the
+charge on PD. ``signoff sim signoff/ormflux.toml wake`` (schematic) then gave
+READY at 1.15, 0.67 and 0.37 us, the first period ending at 4.39, 3.68 and
+3.18 us, and first-period errors of 0.017, 0.065 and 0.079% at slow_cold,
+typical and fast_hot.
+
+System run: 1060 clock breakpoints and the charge tolerance
+-----------------------------------------------------------
+
+The system run took 257 s of CPU at typical. Without the counter and its
+clock the channel alone took 143 s, so the clock cost nearly half. Each
+corner of the pulse source's 2 ns edges is a breakpoint, where the simulator
+restarts its step from a small value. The system deck now drives CLK from a
+fixture with smooth edges (a tanh of a sine, about 3.5 ns from 10% to 90%)
+through 1 kOhm, which has no breakpoints. That alone gave 233 s under load.
+Nearly all the rest is in the 80 resets, about 520 points each at 5 ps steps
+on the logic edges.
+
+The system deck also sets chgtol=3e-15 instead of 1e-16, which cut the
+points a reset by a third and gave 138 s (same machine, under load). On 20
+periods at typical it moved the 20th reset by 5 ns in 62 us. The same
+setting failed the mismatch deck: 12 of 30 samples at slow_cold and 1 of 30
+at fast_hot stopped with "timestep too small" near the end of a reset, so the
+mismatch deck keeps 1e-16. The system deck runs at typical only, where it
+passed. Trapezoidal integration, KLU, reltol=1e-3 (which lost resets) and
+chgtol=1e-14 (which stopped at 1 us) were tried and not kept.
+
+Power-down: the comparator's off loads and tails
+------------------------------------------------
+
+A copy of the powerdown deck with a meter on each block's VDD at fast_hot
+gave 26.3 nA in the comparator, 14.7 and 19.9 nA (low and high range) in
+the integrator, 12.5 nA in the toggle, 9.9 nA in the delay block and 8.8 nA
+in the bias. In the comparator the off loads (10 um of PMOS) leaked through
+the off tails. Every tail, the bias diode and the level-restoring mirror now
+return to VSS through a 2/0.13 um footer switched by EN, which stacks a short,
+high-threshold device under them: the comparator draws 3.2 nA. The
+integrator's NAND, RANGE inverter and switches were stacked or narrowed
+(0.56 and 0.97 nA). The total is 35.0 and 35.4 nA at fast_hot against the
+30 nA aim. What remains is in the toggle, delay and bias, where the long
+(low-threshold) keeper and READY inverter devices leak most: the toggle's
+0.15/1 um feedback inverter carries 3.7 nA, the bias start-up device 3.4 nA
+and the READY inverter 2.0 nA. Narrowing the toggle's other devices saved
+only 2.6 nA and was not kept.
+
+Leakage into PD at 70 C
+-----------------------
+
+A DC sweep of PD from VREF to VDD at fast_hot and 70 C, averaged over the
+ramp, gave 154 pA into the first cut's PD: 76.5 pA from the range switch,
+-11.4 pA from the reset switch (it charges PD) and 88.7 pA from the
+comparator, mostly gate current (35 pA from the on input swap switch into S,
+39.7 pA into the input device's gate). The range switch is now three
+0.8/0.5 um PMOS in series (2.9 pA), and the smaller input device takes
+13.4 pA, which leaves 53.8 pA. The stretch row dark_200pa needs under 10 pA,
+so it is still missed (24.1% at fast_hot and 6.7% at typical, schematic).
+The rest is gate current through thin oxide in the comparator's input
+switches, which a narrower switch would trade for more off leakage.

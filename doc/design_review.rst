@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading and arithmetic only,
-and a second review of the plan added two cases. The table keeps each finding
+a second review of the plan added two cases, and a review of the first cut
+and the plan's new parts added DR-13 to DR-21. The table keeps each finding
 with its failing case, its severity, the fix and the test or run that covers it
 now. "Not yet built" names the part that will cover it.
 
@@ -52,16 +53,16 @@ now. "Not yet built" names the part that will cover it.
      - slow_cold, high range. With cap_cmim at +10% and 150 ns of fixed time,
        gain_high comes to 0.81 against its 0.8 floor.
      - Fixed time budgeted at 100 ns at slow_cold, gain budget at each corner.
-     - ``linearity_high`` at slow_cold and fast_hot. The integrator bench that
-       prints C_int at each cap corner is not yet built.
+     - ``linearity_high`` at slow_cold and fast_hot, and the ``integrator``
+       bench, which prints C_int in both ranges at each corner.
    * - DR-5
      - medium
      - Every corner, 10 nA. With both swap selects tied, a large input pair
        still passes the 0.5% pair sigma, and no other row depends on the swap.
      - The alternation row binds; the split is printed as a stretch row.
      - ``mismatch`` at every corner (rows ``alternation``,
-       ``alternation_split``). The planted fault that ties the swap selects is
-       not yet built.
+       ``alternation_split``). Fault ``tied_swap_selects`` fails the project
+       row ``alternation_short``.
    * - DR-6
      - medium
      - typical, above the top of a range. S toggles faster than a 2 MHz
@@ -76,10 +77,11 @@ now. "Not yet built" names the part that will cover it.
        gates from that node and reports 17 to 26 degrees too much margin.
      - Loop gain by a probe that keeps the loading, capacitors across the
        sense resistors.
-     - ``cmfb`` at every corner: Tian's probe between the CMFB output and the
-       load gates, in a copy of the comparator that the Makefile opens at
-       that point, and a common-mode step on the unopened comparator. The
-       planted fault that removes the sense capacitors is not yet built.
+     - ``cmfb`` at every corner in both configurations: Tian's probe between
+       the CMFB output and the load gates, opened in the netlist that signoff
+       supplies (DR-21), and a common-mode step on the unopened comparator.
+       Fault ``sense_caps_left_out`` fails ``cmfb_phase_margin`` on the
+       extracted comparator.
    * - DR-8
      - medium
      - typical, system bench. ngspice's Icarus shim binds vector bits by
@@ -139,3 +141,81 @@ now. "Not yet built" names the part that will cover it.
        12-bit count.
      - Project row ``counter_error`` (pulses every 250 ns) and the counter's
        Icarus testbench.
+   * - DR-13
+     - high
+     - CI on a 2.0 GHz machine. The system run at typical did not finish in
+       its 10 minute time-out, and the whole CI took 4911 CPU s there.
+     - The system deck's clock has no corners (a tanh of a sine), so the
+       simulator sets no breakpoint at each of its 1060 edges, and the deck
+       runs at a charge tolerance of 3e-15 C. Its time-out is 25 minutes.
+     - The whole CI run, with its CPU and wall time and the processor in the
+       README.
+   * - DR-14
+     - high
+     - mismatch, 10 nA, every corner. Pair sigma 0.36 to 0.43% against 0.5%.
+     - The cause was the input device's gate on PD. During a reset the
+       preamplifier's tail swings by 0.14 V, and the input device's Cgs
+       carries that onto PD, where the reset switch absorbs it only until
+       RST falls. The start voltage then followed the reset width and the
+       tail's settling (4 ns more reset moved the pair by 27 ns). The input
+       pair is now 2/0.5 um, which cuts that to 6 ns, and the regenerative
+       stage's devices are four times larger, since its offset over the
+       preamplifier gain of 14 does not cancel.
+     - ``mismatch`` at every corner, extracted. ``make mismatch-breakdown``
+       (recorded in the design notes).
+   * - DR-15
+     - medium
+     - slow_cold. First period ends at 4.86 us, gain_high 0.819, gain_low
+       0.869.
+     - Integrating capacitance centred (0.500 and 4.00 pF at typical by the
+       ``integrator`` bench). The comparator's tail mirror is 2 um long
+       instead of 4, so NBIAS settles twice as fast, and the READY timer
+       capacitor is 63 fF instead of 84 fF.
+     - ``wake`` and ``linearity_*`` at every corner, extracted.
+   * - DR-16
+     - medium
+     - dark_200pa at 70 C, 13.3% at typical and 47.8% at fast_hot.
+     - The range switch is three 0.8/0.5 um devices in series (2.9 pA at
+       fast_hot, 70 C, against 76.5 pA). Most of what remains is the
+       comparator's gate current from PD (the on input swap switch and the
+       input device), so the stretch row is still missed.
+     - ``dark`` at every corner, ``leakage``. The miss is listed in
+       ``signoff/pending``.
+   * - DR-17
+     - high
+     - fast_hot, EN low. The analog blocks drew 77.7 nA, leaving no room for
+       the logic.
+     - The comparator's tails and level-restoring stage return through a
+       footer switched by EN, and the integrator's NAND, RANGE inverter and
+       switches are stacked or narrowed.
+     - ``powerdown`` at fast_hot. The flowed logic as transistors in that
+       bench is not yet built.
+   * - DR-18
+     - medium
+     - Two samples in a row with the counter's clock gated to the window.
+     - Gate opens one cycle before a one-cycle start pulse and closes one
+       cycle after done.
+     - Not yet built: the control logic and its logic bench.
+   * - DR-19
+     - medium
+     - A tied-swap fault aimed at the 30-sample alternation row reruns 90
+       samples.
+     - Each fault is aimed at a short row.
+     - Fault ``tied_swap_selects`` against the project row
+       ``alternation_short`` (four samples at typical).
+   * - DR-20
+     - high
+     - model bench. One shared fixed time and the leakage bench's midpoint
+       figure each break the 2% row.
+     - Fixed time per range, leakage averaged over the ramp.
+     - Not yet built: the real-number model and its bench.
+   * - DR-21
+     - medium
+     - The cmfb bench opened the loop in a sed copy of the schematic, so
+       after layout the margin still came from the schematic.
+     - The layout labels CMFB, PA and PB, and the bench opens the load gates
+       by their terminals in whichever netlist signoff hands it
+       (``open_load_gates``, tests in ``tests/netlist.test``).
+     - ``cmfb`` in both configurations, on the extracted comparator. Faults
+       ``sense_caps_left_out`` (fails ``cmfb_phase_margin``) and
+       ``swap_gate_on_wrong_select`` (fails LVS).

@@ -15,9 +15,10 @@ if [ "${#missing[@]}" -gt 0 ]; then
 fi
 
 # the EDA tools and the sign-off command come with the machine
-for tool in xschem ngspice iverilog vvp signoff; do
+for tool in xschem ngspice iverilog vvp magic signoff; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
 done
+"${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null || { echo "missing: the klayout module in ${PYTHON_EXE:-python3}"; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit: ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"; exit 1; }
 
 # parallel xschem runs need a .xschem folder, also under an empty HOME

@@ -26,12 +26,12 @@ C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=EN_B}
 C {lab_pin.sym} 280 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 240 0 0 0 {name=l7 lab=EN}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBIAS l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBIAS l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=IBIAS_CMP}
-C {lab_pin.sym} 540 30 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 540 30 0 0 {name=l10 lab=VSSA}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=IBIAS_CMP}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
-T {200 nA unit diode} 560 -60 0 0 0.2 0.2 {}
+T {200 nA unit diode, L = 2 um keeps NBIAS fast at wake-up} 560 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MPASS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=IBIAS_CMP}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=NBIAS}
@@ -44,21 +44,21 @@ C {lab_pin.sym} 1060 30 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=EN_B}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
 T {tails off in power-down} 1080 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MTAIL l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MTAIL l=2u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=TAIL}
-C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=VSSA}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=NBIAS}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VSS}
 T {preamplifier tail, 10 units} 1340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MCTAIL l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MCTAIL l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=CTAIL}
-C {lab_pin.sym} 1580 30 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 1580 30 0 0 {name=l26 lab=VSSA}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 lab=NBIAS}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
 T {CMFB tail, 4 units} 1600 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MRTAIL l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MRTAIL l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=RTAIL}
-C {lab_pin.sym} 1840 30 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 1840 30 0 0 {name=l30 lab=VSSA}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=NBIAS}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=VSS}
 T {regenerative tail, 2 units} 1860 -60 0 0 0.2 0.2 {}
@@ -85,13 +85,13 @@ C {lab_pin.sym} 800 330 0 0 {name=l46 lab=IN1}
 C {lab_pin.sym} 760 300 0 0 {name=l47 lab=S_B}
 C {lab_pin.sym} 800 300 0 0 {name=l48 lab=VDD}
 T {Preamplifier} 0 510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MIN1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MIN1 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l49 lab=PA}
 C {lab_pin.sym} 20 630 0 0 {name=l50 lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l51 lab=IN1}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VSS}
-T {input pair, two fingers each} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MIN2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, small gate: its Cgs carries the tail kick onto PD during reset} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MIN2 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 570 0 0 {name=l53 lab=PB}
 C {lab_pin.sym} 280 630 0 0 {name=l54 lab=TAIL}
 C {lab_pin.sym} 240 600 0 0 {name=l55 lab=IN2}
@@ -107,11 +107,11 @@ C {lab_pin.sym} 800 570 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 800 630 0 0 {name=l62 lab=PB}
 C {lab_pin.sym} 760 600 0 0 {name=l63 lab=CMFB}
 C {lab_pin.sym} 800 600 0 0 {name=l64 lab=VDD}
-C {sg13g2_pr/rhigh.sym} 1040 600 0 0 {name=RSA w=0.5e-6 l=720e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1040 600 0 0 {name=RSA w=0.5e-6 l=360e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 570 0 0 {name=l65 lab=PA}
 C {lab_pin.sym} 1040 630 0 0 {name=l66 lab=CMS}
-T {sense resistors, 2 MOhm sets the gain} 1080 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1240 600 0 0 {name=RSB w=0.5e-6 l=720e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {sense resistors, 1 MOhm: sets the gain (about 9); 2 MOhm doubled the extracted delay} 1080 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1240 600 0 0 {name=RSB w=0.5e-6 l=360e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 570 0 0 {name=l67 lab=PB}
 C {lab_pin.sym} 1240 630 0 0 {name=l68 lab=CMS}
 C {sg13g2_pr/cap_cmim.sym} 1440 600 0 0 {name=CSA model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
@@ -174,35 +174,35 @@ C {lab_pin.sym} 800 1230 0 0 {name=l106 lab=RB}
 C {lab_pin.sym} 760 1200 0 0 {name=l107 lab=S_B}
 C {lab_pin.sym} 800 1200 0 0 {name=l108 lab=VDD}
 T {Regenerative stage} 0 1410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MRA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MRA l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l109 lab=DA}
 C {lab_pin.sym} 20 1530 0 0 {name=l110 lab=RTAIL}
 C {lab_pin.sym} -20 1500 0 0 {name=l111 lab=RA}
 C {lab_pin.sym} 20 1500 0 0 {name=l112 lab=VSS}
-T {regenerative pair} 40 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1500 0 0 {name=MRB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regenerative pair, 8 um2: its offset over the preamp gain does not cancel} 40 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1500 0 0 {name=MRB l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1470 0 0 {name=l113 lab=DB}
 C {lab_pin.sym} 280 1530 0 0 {name=l114 lab=RTAIL}
 C {lab_pin.sym} 240 1500 0 0 {name=l115 lab=RB}
 C {lab_pin.sym} 280 1500 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1500 0 0 {name=MDA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1500 0 0 {name=MDA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1470 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 540 1530 0 0 {name=l118 lab=DA}
 C {lab_pin.sym} 500 1500 0 0 {name=l119 lab=DA}
 C {lab_pin.sym} 540 1500 0 0 {name=l120 lab=VDD}
-T {diode loads} 560 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1500 0 0 {name=MDB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode loads, 4 um2 for matching} 560 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1500 0 0 {name=MDB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1470 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 800 1530 0 0 {name=l122 lab=DB}
 C {lab_pin.sym} 760 1500 0 0 {name=l123 lab=DB}
 C {lab_pin.sym} 800 1500 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1500 0 0 {name=MXA l=1u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1500 0 0 {name=MXA l=2u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1470 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 1060 1530 0 0 {name=l126 lab=DA}
 C {lab_pin.sym} 1020 1500 0 0 {name=l127 lab=DB}
 C {lab_pin.sym} 1060 1500 0 0 {name=l128 lab=VDD}
 T {cross pair, 0.7 of the diodes} 1080 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1500 0 0 {name=MXB l=1u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1500 0 0 {name=MXB l=2u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1470 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 1320 1530 0 0 {name=l130 lab=DB}
 C {lab_pin.sym} 1280 1500 0 0 {name=l131 lab=DA}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 20 1800 0 0 {name=l136 lab=VDD}
 T {mirror of DA, folded} 40 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MLRN l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1770 0 0 {name=l137 lab=NM}
-C {lab_pin.sym} 280 1830 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 280 1830 0 0 {name=l138 lab=VSSA}
 C {lab_pin.sym} 240 1800 0 0 {name=l139 lab=NM}
 C {lab_pin.sym} 280 1800 0 0 {name=l140 lab=VSS}
 T {fold diode} 300 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=MLRM l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1770 0 0 {name=l141 lab=LX}
-C {lab_pin.sym} 540 1830 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 540 1830 0 0 {name=l142 lab=VSSA}
 C {lab_pin.sym} 500 1800 0 0 {name=l143 lab=NM}
 C {lab_pin.sym} 540 1800 0 0 {name=l144 lab=VSS}
 T {pulls LX low} 560 1740 0 0 0.2 0.2 {}
@@ -249,49 +249,9 @@ C {lab_pin.sym} 1580 1770 0 0 {name=l157 lab=OUT}
 C {lab_pin.sym} 1580 1830 0 0 {name=l158 lab=VSS}
 C {lab_pin.sym} 1540 1800 0 0 {name=l159 lab=LX}
 C {lab_pin.sym} 1580 1800 0 0 {name=l160 lab=VSS}
-T {Estimated wire loads} 0 2010 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l161 lab=VIN}
-C {lab_pin.sym} 0 2130 0 0 {name=l162 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 2100 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 2070 0 0 {name=l163 lab=IN1}
-C {lab_pin.sym} 200 2130 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 2100 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 2070 0 0 {name=l165 lab=IN2}
-C {lab_pin.sym} 400 2130 0 0 {name=l166 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 2100 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 2070 0 0 {name=l167 lab=PA}
-C {lab_pin.sym} 600 2130 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 2100 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 2070 0 0 {name=l169 lab=PB}
-C {lab_pin.sym} 800 2130 0 0 {name=l170 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 2100 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 2070 0 0 {name=l171 lab=CMS}
-C {lab_pin.sym} 1000 2130 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 2070 0 0 {name=l173 lab=CMFB}
-C {lab_pin.sym} 1200 2130 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 2100 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 2070 0 0 {name=l175 lab=RA}
-C {lab_pin.sym} 1400 2130 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 0 {name=l177 lab=RB}
-C {lab_pin.sym} 1600 2130 0 0 {name=l178 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 2100 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 2070 0 0 {name=l179 lab=DA}
-C {lab_pin.sym} 1800 2130 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 0 {name=l181 lab=DB}
-C {lab_pin.sym} 2000 2130 0 0 {name=l182 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 2100 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 2070 0 0 {name=l183 lab=LX}
-C {lab_pin.sym} 2200 2130 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2400 2070 0 0 {name=l185 lab=OUT}
-C {lab_pin.sym} 2400 2130 0 0 {name=l186 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2600 2100 0 0 {name=CW14 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 2070 0 0 {name=l187 lab=NBIAS}
-C {lab_pin.sym} 2600 2130 0 0 {name=l188 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2800 2100 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 2070 0 0 {name=l189 lab=TAIL}
-C {lab_pin.sym} 2800 2130 0 0 {name=l190 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MFOOT l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l300 lab=VSSA}
+C {lab_pin.sym} 2100 30 0 0 {name=l301 lab=VSS}
+C {lab_pin.sym} 2060 0 0 0 {name=l302 lab=EN}
+C {lab_pin.sym} 2100 0 0 0 {name=l303 lab=VSS}
+T {footer: every bias path returns through it, so in power-down the off loads and tails leak through a short, high-threshold stack} 2120 -60 0 0 0.2 0.2 {}
