@@ -147,7 +147,8 @@ now. "Not yet built" names the part that will cover it.
        its 10 minute time-out, and the whole CI took 4911 CPU s there.
      - The system deck's clock has no corners (a tanh of a sine), so the
        simulator sets no breakpoint at each of its 1060 edges, and the deck
-       runs at a charge tolerance of 3e-15 C. Its time-out is 25 minutes.
+       runs at a charge tolerance of 3e-15 C. Every bench keeps signoff's
+       30 minute time-out.
      - The whole CI run, with its CPU and wall time and the processor in the
        README.
    * - DR-14
