@@ -60,7 +60,7 @@ if m_cross > 0
   meas tran m_vds find vds at=$&m_cross
 end
 if m_low > -0.5
-  let pct = 100*m_low/supply
+  let pct = 100*abs(m_low)/supply
   echo "out_low_pct = $&pct"
 end
 if m_high > -0.5
@@ -98,7 +98,7 @@ if m_cross > 0
   meas tran m_vds find vds at=$&m_cross
 end
 if m_low > -0.5
-  let pct = 100*m_low/supply
+  let pct = 100*abs(m_low)/supply
   echo "out_low_pct = $&pct"
 end
 if m_high > -0.5

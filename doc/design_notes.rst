@@ -231,3 +231,27 @@ comparator, mostly gate current (35 pA from the on input swap switch into S,
 so it is still missed (24.1% at fast_hot and 6.7% at typical, schematic).
 The rest is gate current through thin oxide in the comparator's input
 switches, which a narrower switch would trade for more off leakage.
+
+Extracted comparator: slower than its schematic
+-----------------------------------------------
+
+The first drawn comparator (2 MOhm sense resistors as 16 segments of 45 um
+each side) passed DRC and LVS at once, but inside the channel it added about
+130 ns to every period at slow_cold in high range: 677 kHz at 1 uA against
+741 kHz on the schematic, so gain_high fell from 0.888 to 0.809 against its
+0.8 limit, and gain_low to 0.844. The comparator bench's delay at slow_cold
+went from 96 to 166 ns. The extraction puts 19 to 22 fF of wiring on PA, PB
+and CMS (3 fF estimated), 12 to 14 fF on DA and DB, and about 8.8 fF on
+every joint of the resistor chains, which turns each sense resistor into an
+RC line hanging on PA and PB. The kit's rhigh model already carries a body
+capacitance of about 2 fF at each end of a segment, so part of that 8.8 fF
+may be counted twice. That was not settled here.
+
+The sense resistors are now 1 MOhm (8 segments of 45 um). The preamplifier
+gain falls to about 9, which the regenerative stage's larger devices absorb:
+pair sigma at slow_cold, extracted, is 0.216% (0.253% with 2 MOhm). gain_high
+at slow_cold rose to 0.821 and gain_low to 0.851, both still under the 0.85
+that we aim for. The margin that remains is set by the extracted delay at
+slow_cold, where the beta multiplier gives only 119 nA (200 nA at typical),
+and by the wiring of the drawn comparator. A layout with shorter spines and a
+bias current that does not fall at the cold, slow corner are the next steps.

@@ -89,12 +89,20 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `bash tools/setup.sh && make run` | installs the Debian packages that are missing, builds the netlists and the counter, then runs the whole channel at the typical corner (50 nA, low range, one 512-cycle window) and prints its count and frequency |
+| `bash tools/setup.sh && make run` | installs the Debian packages that are missing, builds the netlists, the comparator's layout and the counter, then runs the whole channel at the typical corner (50 nA, low range, one 512-cycle window) and prints its count and frequency |
 | `bash tools/setup.sh && make -j8 test` | installs what is missing, builds everything and runs the project's tests: the Tcl measurement suite (tcltest) and the counter's Icarus testbench |
 
 `bash .ci/run` is what CI runs. It calls the test command above, runs
 `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. Its last line counts the project's own tests.
+
+Targets that run outside CI, each with its results recorded in `doc/`:
+
+| Target | What it does |
+|---|---|
+| `make mismatch-breakdown` | the mismatch bench at typical with the mismatch of one group of devices kept at a time (10 samples each); the table is in `doc/design_notes.rst` |
+| `make crossings` | every block's shortest bench at the crossings of the supply, temperature and process ranges (`crossings/ormflux_crossings.toml`), written to `doc/crossings.rst` |
+| `make layout-png` | the comparator's layout as `doc/ormflux_comparator_layout.png` (KLayout through `$PYTHON_EXE`, `tools/layout_png.py`) |
 
 ## Tools
 
@@ -102,7 +110,8 @@ The project needs the machine's `signoff` command, the project's sign-off. It
 is not part of this repository. Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending
 list. It also needs xschem, ngspice with the Icarus shim for d_cosim, Icarus
-Verilog, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Verilog, Tcl 8.6 with tcltest, Magic, the klayout Python module in
+`$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -114,10 +123,13 @@ Verilog, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `benches/` | ngspice benches, their Tcl figure scripts and the bench fixtures |
 | `tcl/` | the measurement package (edges, periods, pairs, line fit, loop gain and phase margin, step ringing, figures) |
 | `tests/` | tcltest suites, the counter testbench, test cases |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
-| `tools/setup.sh` | installs the packages that the build and tests need |
-| `Makefile` | netlists, the counter for d_cosim, the cmfb bench's loop-opened comparator copy, tests |
+| `layout/` | the comparator's Magic script and the step that adds the rhigh implants Magic leaves out |
+| `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
+| `signoff/` | the channel's configuration (kind models), the drawn comparator's (kind analog), the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings record |
+| `doc/` | design review table, design notes, crossings record, layout picture |
+| `tools/` | set-up script, mismatch breakdown, crossings table, layout picture |
+| `Makefile` | netlists, layout, the counter for d_cosim, tests, and the records above |
 
 The counter counts PULSE rather than transitions of S. A synchronized sample of
 S cannot see more than one transition in a clock cycle, so above the top of a
