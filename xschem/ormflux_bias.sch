@@ -158,10 +158,10 @@ C {lab_pin.sym} 240 1000 0 0 {name=l96 lab=VDD}
 C {lab_pin.sym} 240 970 0 0 {name=l97 lab=RTA}
 C {lab_pin.sym} 240 1030 0 0 {name=l98 lab=RT1}
 T {charges the timer: three bias units in series, a third of the bias current, which follows the comparator's settling over the corners better than one narrow device} 250 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 440 1000 0 0 {name=CR model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 1000 0 0 {name=CR model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 440 970 0 0 {name=l99 lab=RT}
 C {lab_pin.sym} 440 1030 0 0 {name=l100 lab=VSS}
-T {timer capacitor, 63 fF: READY once the comparator has settled from power-down (0.6 us typical, 0.33 us fast, 1.06 us slow)} 470 940 0 0 0.2 0.2 {}
+T {timer capacitor, 37.5 fF: READY once the comparator has settled from power-down (0.49 us typical, 0.27 us fast, 0.83 us slow)} 470 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1000 0 0 {name=MNR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1000 0 0 {name=l101 lab=EN_B}
 C {lab_pin.sym} 680 1000 0 0 {name=l102 lab=VSS}
