@@ -74,7 +74,11 @@ clean:
 	rm -rf build
 
 # Mismatch breakdown at typical: mismatch kept in one group of devices at a
-# time (tools/mismatch_breakdown.tcl), 10 samples each, outside CI
+# time (tools/mismatch_breakdown.tcl), 10 samples each, outside CI. It runs
+# the comparator's schematic, since its extraction would keep all of its
+# mismatch. signoff's verdict is not used: without the preamplifier's
+# mismatch the alternation rows miss by design. The table fails on any group
+# whose pair_period_sigma is missing.
 BREAKDOWN_GROUPS := all integrator preamp second swaps sense bias delay
 BREAKDOWN_SAMPLES := 10
 
@@ -83,8 +87,8 @@ mismatch-breakdown: netlists
 	rm -rf build/breakdown
 	for group in $(BREAKDOWN_GROUPS); do \
 	  tclsh tools/mismatch_breakdown.tcl netlists build/xschem build/breakdown/netlists/$$group $$group && \
-	  signoff sim $(CONFIG) mismatch -D netlists=build/breakdown/netlists/$$group --corner typical \
-	    --samples $(BREAKDOWN_SAMPLES) -j 4 --out build/breakdown/runs/$$group || exit 1; \
+	  signoff sim $(CONFIG) mismatch -D netlists=build/breakdown/netlists/$$group --schematic --corner typical \
+	    --samples $(BREAKDOWN_SAMPLES) -j 4 --out build/breakdown/runs/$$group; \
 	done
 	tclsh tools/mismatch_breakdown.tcl table build/breakdown/runs $(BREAKDOWN_GROUPS) > build/breakdown/table.rst
 	cat build/breakdown/table.rst

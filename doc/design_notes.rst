@@ -179,6 +179,14 @@ READY at 1.15, 0.67 and 0.37 us, the first period ending at 4.39, 3.68 and
 3.18 us, and first-period errors of 0.017, 0.065 and 0.079% at slow_cold,
 typical and fast_hot.
 
+With the comparator extracted the first period at slow_cold grew by 0.27 us
+and ended at 4.66 us, past the 4.5 us that we aim for. The timer capacitor
+is now 37.5 fF. On the extracted comparator (``signoff sim
+signoff/ormflux.toml wake`` with the bias netlist of this change) READY
+comes at 0.83, 0.49 and 0.27 us, the first period ends at 4.34, 3.72 and
+3.28 us, and the first-period error stays at 0.020, 0.004 and 0.033%. With
+47 fF it ended at 4.46 us at slow_cold.
+
 System run: 1060 clock breakpoints and the charge tolerance
 -----------------------------------------------------------
 
@@ -255,3 +263,32 @@ that we aim for. The margin that remains is set by the extracted delay at
 slow_cold, where the beta multiplier gives only 119 nA (200 nA at typical),
 and by the wiring of the drawn comparator. A layout with shorter spines and a
 bias current that does not fall at the cold, slow corner are the next steps.
+
+Crossings
+---------
+
+``make crossings`` ran every block's shortest bench (integrator, comparator,
+cmfb, delay, bias, leakage, powerdown and wake) at eight crossings of the
+specification's ranges: slow_cold, fast_hot at 1.08 V, ff at 0 C, ss at
+70 C, sf and fs at 1.2 V and 27 C, and ss and ff with the passives at the
+opposite corner. Every row held at every crossing (``doc/crossings.rst``,
+commit 50f054d), so no crossing was added to ``signoff/ormflux.toml``. The
+closest were the reset width at fast_hot and 1.08 V (34.7 ns against 25 ns),
+the first period at slow_cold (4.34 us) and the CMFB phase margin at fast_hot
+and 1.08 V (70.3 deg). The power-down current is largest with ff transistors
+and wcs passives (35.3 nA), where it equals the fast_hot figure.
+
+CMFB bench on any netlist
+-------------------------
+
+The cmfb bench now opens the common-mode loop in whatever comparator netlist
+signoff hands it (``open_load_gates`` finds the loads by their terminals), so
+the comparator's own configuration and the channel's both measure the
+extracted loop. Being a block bench, it feeds IBIAS_CMP from the 200 nA
+fixture at every corner, where the bias block gives 119 nA at slow_cold and
+371 nA at fast_hot. On the schematic that reads 76.5 and 67.7 deg against
+73.7 and 72.2 deg with the bias block's own current (rerun by hand with the
+fixture at 119 and 371 nA, which agreed within 0.03 deg), so the fixture is
+the pessimistic side at fast_hot. On the extracted comparator with 1 MOhm
+sense resistors it reads 71.6 deg at fast_hot. The wiring between PA, PB and
+CMS adds about 7 fF to each sense capacitor there.

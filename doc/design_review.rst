@@ -171,7 +171,7 @@ now. "Not yet built" names the part that will cover it.
      - Integrating capacitance centred (0.500 and 4.00 pF at typical by the
        ``integrator`` bench). The comparator's tail mirror is 2 um long
        instead of 4, so NBIAS settles twice as fast, and the READY timer
-       capacitor is 63 fF instead of 84 fF.
+       capacitor is 37.5 fF instead of 84 fF.
      - ``wake`` and ``linearity_*`` at every corner, extracted.
    * - DR-16
      - medium

@@ -22,7 +22,8 @@ proc slurp {path} {
     return $text
 }
 
-# figures: row -> corner -> value
+# figures: {row corner} -> values (a bench can print a row twice, as the
+# comparator bench does for each swap state)
 set rows {}
 set corners {}
 set units {}
@@ -35,7 +36,7 @@ foreach line [lrange $lines 1 end] {
     if {![string is double -strict $value]} {
         error "values.csv: '$value' of $row at $where is not a number"
     }
-    dict set figures $row $where $value
+    dict lappend figures [list $row $where] $value
     dict set units $row $unit
     if {$row ni $rows} {
         lappend rows $row
@@ -71,8 +72,8 @@ foreach row $rows {
     set unit [dict get $units $row]
     puts "   * - $row[expr {$unit eq {} ? {} : " ($unit)"}]"
     foreach corner $corners {
-        if {[dict exists $figures $row $corner]} {
-            puts "     - [format %.4g [dict get $figures $row $corner]]"
+        if {[dict exists $figures [list $row $corner]]} {
+            puts "     - [join [lmap value [dict get $figures [list $row $corner]] {format %.4g $value}] { / }]"
         } else {
             puts "     - not run"
         }

@@ -37,51 +37,72 @@ the preamplifier offset, and a pair of periods is free of it.
 
 ## Results
 
-Every figure below is from the schematic at the typical corner (tt, 1.2 V,
-27 C unless the row says 70 C), with the kit's junction areas and estimated
-wire loads. All come from the whole `signoff run signoff/ormflux.toml` of
-`.ci/run` (its `build/signoff/ormflux/spec/values.csv` and the run folders
-beside it); `signoff sim signoff/ormflux.toml BENCH --corner typical` repeats
-any one of them. A row that is not met, and every part not built yet, is
+Every figure below comes from the whole `signoff run signoff/ormflux.toml` and
+`signoff run signoff/ormflux_comparator.toml` of `.ci/run` on a clean clone
+of commit 50f054d (their `build/signoff/*/spec/values.csv` and the run folders
+beside them). The channel's benches simulate the integrator, delay, bias and
+toggle as schematics, with the kit's junction areas and estimated wire loads,
+and the comparator extracted from its layout (Magic, capacitance only); the
+comparator's own rows use the extraction alone. `signoff sim
+signoff/ormflux.toml BENCH --corner CORNER` repeats any one of them, and
+`--schematic` runs the comparator's schematic instead. Each row is held at
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and
+fast_hot (ff, 1.32 V, 70 C, passives bcs) unless it names its corner, and the
+table gives the worst. The aim is the margin we hold ourselves to, tighter
+than the limit. A row or aim that is not met, and every part not built yet, is
 listed in `signoff/pending`.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Count in one 512-cycle window, 50 nA, low range | 79 (308.6 kHz) | | system |
-| Count against the ideal (system_count) | 0.926 | 0.85 to 1.15 | system |
-| Nonlinearity, low range, 1 to 50 nA | 0.56% | 3% | linearity_low |
-| Gain, low range | 0.927 | 0.8 to 1.2 | linearity_low |
-| Nonlinearity, high range, 20 nA to 1 uA | 1.04% | 3% | linearity_high |
-| Gain, high range | 0.920 | 0.8 to 1.2 | linearity_high |
-| Pair period sigma over mean, 10 nA, 30 samples | 0.36% | 0.5% | mismatch |
-| Samples that alternate | 30 of 30 | 90% | mismatch |
-| Sigma of the split between T1 and T2 (stretch) | 2.50% | | mismatch |
-| First period ends after EN, 50 nA | 4.05 us | 5 us | wake |
-| First period against the fifth | 0.09% | 1% | wake |
-| EN to the first complete period (stretch) | 0.82 us | 2 us | wake |
-| CMFB phase margin (unity gain at 7.4 MHz) | 73.5 deg | 50 deg | cmfb |
-| Bias within 1% of final after EN | 0.22 us | 1 us | bias |
-| Active current less the photocurrent, 50 nA | 4.18 uA | 10 uA | supply |
-| Power-down current (fast_hot, low and high range) | 72.2 and 77.7 nA | 100 nA | powerdown |
-| 200 pA against the ideal, 70 C (stretch) | 13.3% | 5% | dark |
-| Leakage into PD at VDD - 0.15 V | 0.015 nA | 0.25 nA | leakage |
-| Comparator OUT low and high, share of VDD | 0.0% and 100% | 10% and 90% | comparator |
-| Reset width | 39.3 ns | 25 to 60 ns | delay |
-| Counter in d_cosim against the exact count | 0 | 0 | counter |
-
-The power-down row is set at the fast corner (fast_hot, 70 C), so its figure
-comes from that corner. The 200 pA row misses its stretch limit because of
-the leakage into PD at 70 C. The other corners are in the same run. Their
-worst figures are printed by CI, and the close ones are on the pending list.
+| Figure | Worst (corner) | Limit | Aim | Bench |
+|---|---|---|---|---|
+| Nonlinearity, low range, 1 to 50 nA | 1.42% (slow_cold) | 3% | | linearity_low |
+| Gain, low range (typical 0.927) | 0.851 (slow_cold) | 0.8 to 1.2 | 0.85 to 1.15 | linearity_low |
+| Nonlinearity, high range, 20 nA to 1 uA | 1.46% (slow_cold) | 3% | | linearity_high |
+| Gain, high range (typical 0.937) | 0.821 (slow_cold), aim missed | 0.8 to 1.2 | 0.85 to 1.15 | linearity_high |
+| Pair period sigma over mean, 10 nA, 30 samples (typical 0.127%) | 0.216% (slow_cold) | 0.5% | 0.35% | mismatch |
+| Samples that alternate | 30 of 30 (every corner) | 90% | | mismatch |
+| Sigma of the split between T1 and T2 (stretch) | 4.43% (typical) | | | mismatch |
+| First period ends after EN, 50 nA | 4.34 us (slow_cold) | 5 us | 4.5 us | wake |
+| First period against the fifth | 0.033% (fast_hot) | 1% | 0.5% | wake |
+| EN to the first complete period (stretch) | 0.83 us (slow_cold) | 2 us | | wake |
+| CMFB phase margin, extracted comparator | 71.6 deg (fast_hot) | 50 deg | 60 deg | cmfb |
+| Bias within 1% of final after EN | 0.37 us (slow_cold) | 1 us | | bias |
+| Active current less the photocurrent, 50 nA | 4.45 uA (typical) | 10 uA | 5 uA | supply |
+| Power-down current, low and high range | 34.9 and 35.3 nA (fast_hot), aim missed | 100 nA | 30 nA | powerdown |
+| 200 pA against the ideal, 70 C (stretch) | 22.9% (fast_hot), 6.6% (typical), missed | 5% | | dark |
+| Count against the ideal, 50 nA, one 512-cycle window | 0.9375, 80 counts (typical) | 0.85 to 1.15 | | system |
+| Leakage into PD at VDD - 0.15 V | 0.026 nA (fast_hot) | 0.25 nA | | leakage |
+| Comparator OUT low and high, share of VDD | 0.0003% and 99.9999% (fast_hot) | 10% and 90% | | comparator |
+| Reset width | 46.3 ns (slow_cold), 39.3 ns (typical) | 25 to 60 ns | | delay |
+| Counter in d_cosim against the exact count | 0 | 0 | | counter |
+| Comparator DRC errors, LVS | 0, match | 0, match | | ormflux_comparator |
 
 The alternation in one mismatch sample (`mismatch`, typical, sample 1, 10 nA,
-low range): T1 = 15.788 us, T2 = 15.319 us, and the pair average is
-15.553 us. The split is 3.0% of the period, and the pair carries none of it.
+low range, extracted comparator): T1 = 15.630 us, T2 = 15.092 us, and the
+pair average is 15.361 us. The split is 3.5% of the period, and the pair
+carries none of it.
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8
-cores) took 2029 CPU seconds in 462 s of wall time. Two runs are over their
-CPU budgets, each mismatch sample (13 to 14 s against 10 s) and the system run
-(257 s against 180 s), and both are on the pending list.
+Three planted faults are caught in the same run: both swap selects tied
+(`alternation_short` reads 0 against 0.9), the CMFB sense capacitors left out
+of the comparator (phase margin 28.9 to 34.7 deg against 50) and a swap
+switch's gate drawn on the wrong select (LVS).
+
+The comparator as drawn (`make layout-png`, generated by
+`tools/layout_png.py`): the sense resistors on the left with their capacitors
+between them, then rows of swap switches and loads, the regenerative stage,
+the input quad with its dummies, and the tails.
+
+![Comparator layout](doc/ormflux_comparator_layout.png)
+
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
+of an AMD EPYC at 2.45 GHz) took 2702 CPU seconds in 517 s of wall time. The
+decks of the CI run of commit 3184d9b, rerun six at a time on the same 8
+cores, took 199 s of CPU (system), 73 s (linearity_high at slow_cold), 42 s
+(dark at fast_hot), 21 s (wake at slow_cold) and 19 s (a mismatch sample at
+slow_cold). Every bench keeps
+signoff's 30 minute time-out, which each meets more than three times over on
+a machine 2.5 times slower. The system run and a mismatch sample are still over
+their CPU budgets there (about 500 s against 300 s, and 48 s against 40 s), and
+both are on the pending list.
 
 ## Use
 
