@@ -88,7 +88,7 @@ mismatch-breakdown: netlists
 	for group in $(BREAKDOWN_GROUPS); do \
 	  tclsh tools/mismatch_breakdown.tcl netlists build/xschem build/breakdown/netlists/$$group $$group && \
 	  signoff sim $(CONFIG) mismatch -D netlists=build/breakdown/netlists/$$group --schematic --corner typical \
-	    --samples $(BREAKDOWN_SAMPLES) -j 4 --out build/breakdown/runs/$$group; \
+	    --samples $(BREAKDOWN_SAMPLES) -j 4 --out build/breakdown/runs/$$group || true; \
 	done
 	tclsh tools/mismatch_breakdown.tcl table build/breakdown/runs $(BREAKDOWN_GROUPS) > build/breakdown/table.rst
 	cat build/breakdown/table.rst

@@ -165,6 +165,45 @@ Results, schematic, 30 samples (``signoff sim signoff/ormflux.toml mismatch``
 on the netlists of this change): 0.138% at typical, 0.228% at slow_cold and
 0.129% at fast_hot, alternation in every sample.
 
+``make mismatch-breakdown`` on commit 3471e14 (schematics, the comparator's
+too, typical, 10 samples a group, pair period sigma in percent), against the
+same groups on the first cut:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch kept in
+     - First cut
+     - Now
+   * - every device
+     - 0.42 (6 samples)
+     - 0.103
+   * - integrator
+     - 0.015 (6 samples)
+     - 0.029
+   * - preamplifier core, CMFB and tails
+     - 0.117
+     - 0.022
+   * - regenerative and level-restoring stages
+     - 0.125
+     - 0.090
+   * - swap switches
+     - 0.003
+     - 0.003
+   * - sense resistors and capacitors
+     - 0.001
+     - 0.001
+   * - bias block
+     - 0.098
+     - 0.028
+   * - delay block and toggle
+     - 0.212
+     - 0.023
+
+The regenerative stage is now the largest share, because the 1 MOhm sense
+resistors (see the extracted comparator below) lower the preamplifier gain to
+about 9.
+
 Wake-up: the tail mirror and the READY timer
 --------------------------------------------
 
