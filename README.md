@@ -39,7 +39,7 @@ the preamplifier offset, and a pair of periods is free of it.
 
 Every figure below comes from the whole `signoff run signoff/ormflux.toml` and
 `signoff run signoff/ormflux_comparator.toml` of `.ci/run` on a clean clone
-of commit 50f054d (their `build/signoff/*/spec/values.csv` and the run folders
+of commit f6aedee (their `build/signoff/*/spec/values.csv` and the run folders
 beside them). The channel's benches simulate the integrator, delay, bias and
 toggle as schematics, with the kit's junction areas and estimated wire loads,
 and the comparator extracted from its layout (Magic, capacitance only); the
@@ -94,7 +94,8 @@ the input quad with its dummies, and the tails.
 ![Comparator layout](doc/ormflux_comparator_layout.png)
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
-of an AMD EPYC at 2.45 GHz) took 2702 CPU seconds in 517 s of wall time. The
+of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 2787 CPU
+seconds in 507 s of wall time. The
 decks of the CI run of commit 3184d9b, rerun six at a time on the same 8
 cores, took 199 s of CPU (system), 73 s (linearity_high at slow_cold), 42 s
 (dark at fast_hot), 21 s (wake at slow_cold) and 19 s (a mismatch sample at
