@@ -95,15 +95,14 @@ the input quad with its dummies, and the tails.
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
 of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 2787 CPU
-seconds in 507 s of wall time. The
-decks of the CI run of commit 3184d9b, rerun six at a time on the same 8
-cores, took 199 s of CPU (system), 73 s (linearity_high at slow_cold), 42 s
-(dark at fast_hot), 21 s (wake at slow_cold) and 19 s (a mismatch sample at
-slow_cold). Every bench keeps
-signoff's 30 minute time-out, which each meets more than three times over on
-a machine 2.5 times slower. The system run and a mismatch sample are still over
-their CPU budgets there (about 500 s against 300 s, and 48 s against 40 s), and
-both are on the pending list.
+seconds in 507 s of wall time. The decks of the CI run of commit 3184d9b,
+rerun six at a time on the same 8 cores, took 199 s of CPU (system), 73 s
+(linearity_high at slow_cold), 42 s (dark at fast_hot), 21 s (wake at
+slow_cold) and 19 s (a mismatch sample at slow_cold). Every bench keeps
+signoff's 30 minute time-out, which each meets more than three times over on a
+machine 2.5 times slower. The system run and a mismatch sample are still over
+their CPU budgets there (about 500 s against 300 s, and 48 s against 40 s),
+and both are on the pending list.
 
 ## Use
 
