@@ -131,9 +131,11 @@ and fast_hot. The preamplifier offset did cancel (split sigma 2.5%), so the
 rest had to be time that both periods of a pair share. ``make
 mismatch-breakdown`` keeps the mismatch of one group of devices at a time
 (``mm_ok=0`` on the rest, 10 samples at typical). On the first cut it gave
-0.125% from the regenerative stage, 0.117% from the preamplifier's core,
-0.003% from the swap switches, 0.001% from the sense network, 0.098% from the
-bias block and 0.212% from the delay block and toggle.
+0.125% from the regenerative, level-restoring and output stages, 0.117% from
+the preamplifier with its tails, CMFB, swap switches and sense network,
+0.003% from the swap switches alone, 0.001% from the sense network, 0.098% from the
+bias block and 0.212% from the delay block and toggle (the groups are listed in
+``tools/mismatch_breakdown.tcl``).
 
 The delay block's share pointed at the reset. A run of the channel at 10 nA
 with the delay capacitors 10% larger made the reset 4.06 ns longer and moved
@@ -181,16 +183,16 @@ same groups on the first cut:
    * - integrator
      - 0.015 (6 samples)
      - 0.029
-   * - preamplifier core, CMFB and tails
+   * - preamplifier, tails, CMFB, swaps and sense network
      - 0.117
      - 0.022
-   * - regenerative and level-restoring stages
+   * - regenerative, level-restoring and output stages, enable devices
      - 0.125
      - 0.090
-   * - swap switches
+   * - swap switches alone
      - 0.003
      - 0.003
-   * - sense resistors and capacitors
+   * - sense resistors and capacitors alone
      - 0.001
      - 0.001
    * - bias block
