@@ -13,25 +13,19 @@ module counter_tb;
     logic clk_enable = 1'b1;
     logic rst_n;
     logic start = 1'b0;
+    logic enable;
+    logic stop = 1'b0;
     logic pulse = 1'b0;
 
-    logic [11:0] count, count_long, count_short;
-    logic        done, done_long, done_short;
+    logic [11:0] count;
+    logic        done;
 
     int passed = 0;
     int failed = 0;
 
-    // Devices under test
-    ormflux_counter #(.WINDOW(WINDOW)) dut (
-        .clk, .rst_n, .start, .pulse, .count, .done
-    );
-
-    ormflux_counter #(.WINDOW(LONG_WINDOW)) dut_long (
-        .clk, .rst_n, .start, .pulse, .count(count_long), .done(done_long)
-    );
-
-    ormflux_counter #(.WINDOW(SHORT_WINDOW)) dut_short (
-        .clk, .rst_n, .start, .pulse, .count(count_short), .done(done_short)
+    // Device under test
+    ormflux_counter dut (
+        .clk, .rst_n, .start, .enable, .stop, .pulse, .count, .done
     );
 
     // Clock with gating for sleep
@@ -54,18 +48,41 @@ module counter_tb;
         train_running = 1'b0;
     end
 
+    // Window strobes as ormflux_control drives them, 1 ns after each edge
+    // like a flop: enable rises on the edge that takes start, stop is taken
+    // two cycles after the window's last edge, and enable falls one cycle
+    // after that.
+    task automatic drive_window(input int cycles);
+        start = 1'b1;
+        @(posedge clk);
+        #1 start = 1'b0;
+        enable = 1'b1;
+        repeat (cycles + 1) @(posedge clk);
+        #1 stop = 1'b1;
+        @(posedge clk);
+        #1 stop = 1'b0;
+        @(posedge clk);
+        #1 enable = 1'b0;
+    endtask
+
+    task automatic abort_window;
+        disable drive_window;
+        start = 1'b0;
+        stop = 1'b0;
+        enable = 1'b0;
+    endtask
+
     // Unknown outputs after reset
     logic watch_unknown = 1'b0;
     int   unknown_edges = 0;
 
     always @(posedge clk)
-        if (watch_unknown && any_unknown({count, done, count_long, done_long,
-                                         count_short, done_short}))
+        if (watch_unknown && any_unknown({count, done}))
             unknown_edges++;
 
     // Icarus 13 can give $isunknown wrong on a concatenation, so we test
     // with a reduction XOR, which is unknown when any bit is x or z.
-    function automatic bit any_unknown(input logic [63:0] value);
+    function automatic bit any_unknown(input logic [12:0] value);
         return (^value) === 1'bx;
     endfunction
 
@@ -81,16 +98,19 @@ module counter_tb;
 
     // The first edge of the train comes offset after a falling clk edge,
     // and start is taken on the rising edge 1750 ns after that falling edge.
-    task automatic run_train(input realtime period, input realtime offset);
+    // The task returns half a cycle after that edge, with the window running.
+    task automatic run_train(input realtime period, input realtime offset,
+                             input int cycles);
         pulse_period = period;
         pulse_width = (period > 80.0) ? 40.0 : period / 2;
         @(negedge clk);
         #(offset);
         train_on = 1'b1;
         repeat (3) @(negedge clk);
-        start = 1'b1;
+        fork
+            drive_window(cycles);
+        join_none
         @(negedge clk);
-        start = 1'b0;
     endtask
 
     task automatic stop_train;
@@ -105,12 +125,11 @@ module counter_tb;
     endtask
 
     initial begin
-        // Reset from unknown
+        // Reset from unknown, with enable from a flop that reset clears
         #10 rst_n = 1'b0;
+        enable = 1'b0;
         #90;
-        check("reset", !any_unknown({count, done, count_long, done_long,
-                                    count_short, done_short})
-                       && count == 0 && done == 1'b0,
+        check("reset", !any_unknown({count, done}) && count == 0 && done == 1'b0,
               $sformatf("count=%0d done=%b", count, done));
         repeat (4) @(posedge clk);
         #10 rst_n = 1'b1;
@@ -121,7 +140,7 @@ module counter_tb;
 
         // Inside the range, 3 us: edges 3000 k - 1750 ns after start is
         // taken, k = 1 to 85
-        run_train(3000.0, 0.0);
+        run_train(3000.0, 0.0, WINDOW);
         repeat (WINDOW + 1) @(posedge clk);
         #1 check("done timing", done == 1'b0,
                  $sformatf("done=%b one cycle before the window and synchronizer end", done));
@@ -132,7 +151,7 @@ module counter_tb;
         stop_train();
 
         // Above clk/2, 250 ns: 1024 edges in the window, two per clk cycle
-        run_train(250.0, 125.0);
+        run_train(250.0, 125.0, WINDOW);
         repeat (WINDOW + 2) @(posedge clk);
         #1 check_count("250 ns rate", count, done, 1024);
 
@@ -157,27 +176,28 @@ module counter_tb;
 
         // Design limit, 37 ns in a 16-cycle window: edges 37 k - 1625 ns
         // after start is taken, k = 44 to 260
-        run_train(37.0, 125.0);
+        run_train(37.0, 125.0, SHORT_WINDOW);
         repeat (SHORT_WINDOW + 2) @(posedge clk);
-        #1 check_count("37 ns rate", count_short, done_short, 217);
+        #1 check_count("37 ns rate", count, done, 217);
         stop_train();
 
         // Saturation at 50 ns: 5120 edges in the window
-        run_train(50.0, 125.0);
+        run_train(50.0, 125.0, WINDOW);
         repeat (WINDOW + 2) @(posedge clk);
         #1 check_count("saturation at 50 ns", count, done, 4095);
         stop_train();
 
         // Saturation in a long window: 16384 edges, which would fold to 0
-        run_train(250.0, 125.0);
+        run_train(250.0, 125.0, LONG_WINDOW);
         repeat (LONG_WINDOW + 2) @(posedge clk);
-        #1 check_count("saturation in a long window", count_long, done_long, 4095);
+        #1 check_count("saturation in a long window", count, done, 4095);
         stop_train();
 
         // Reset during a window
-        run_train(250.0, 125.0);
+        run_train(250.0, 125.0, WINDOW);
         repeat (100) @(posedge clk);
         #10 rst_n = 1'b0;
+        abort_window();
         #10 check("reset in a window", count == 0 && done == 1'b0 && !any_unknown({count, done}),
                   $sformatf("count=%0d done=%b", count, done));
         stop_train();

@@ -1,0 +1,96 @@
+# Logic bench: ormflux_digital around the channel's model in Icarus, with
+# the count of failed checks as its figure
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Model parameters at typical, or the file given as the argument
+set parameters [file join $root tests cases model_typical.par]
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Passed and failed counts from the testbench's log, and its FAIL lines,
+# which must number as many as the summary says
+proc logic_summary {text} {
+    set summaries [regexp -all -inline -line {^(\d+) passed, (\d+) failed$} $text]
+    if {[llength $summaries] == 0} {
+        error "the testbench printed no summary line"
+    }
+    if {[llength $summaries] > 3} {
+        error "the testbench printed more than one summary line"
+    }
+    lassign $summaries -> passed failed
+    set failures [regexp -all -inline -line {^FAIL .*$} $text]
+    if {[llength $failures] != $failed} {
+        error "the summary gives $failed failed checks, the log [llength $failures]"
+    }
+    return [dict create passed $passed failed $failed failures $failures]
+}
+
+# One cell's model from the kit's Verilog. Icarus warns about the
+# edge-sensitive ifnone paths of many other cells in that file.
+proc cell_model {text cell} {
+    if {![regexp "(?w)^module $cell \\(.*?^endmodule" $text model]} {
+        error "no module $cell in the kit's cell models"
+    }
+    return "$model\n"
+}
+
+proc run_logic {parameters} {
+    global root
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set folder $::env(SIGNOFF_DIR)
+    if {![file readable $parameters]} {
+        error "no readable model parameters at $parameters"
+    }
+
+    # Sources
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set cells [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set gate [file join $folder sg13g2_lgcp_1.v]
+    spill $gate [cell_model [slurp [file join $cells sg13g2_stdcell.v]] sg13g2_lgcp_1]
+    set sources [list [file join $root benches logic_tb.sv]]
+    foreach name {ormflux_digital ormflux_control ormflux_counter ormflux_model} {
+        lappend sources [file join $root rtl $name.sv]
+    }
+    lappend sources $gate [file join $cells sg13g2_udp.v]
+
+    # Compile and run. The testbench ends itself on a time-out, and vvp
+    # then exits non-zero.
+    set program [file join $folder logic_tb.vvp]
+    set log [file join $folder logic_tb.log]
+    file delete $program $log
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s logic_tb -o $program {*}$sources 2>@1} output]} {
+        error "iverilog failed:\n$output"
+    }
+    if {[catch {exec vvp -n $program +model_parameters=[file normalize $parameters] >& $log}]} {
+        error "vvp failed, see $log"
+    }
+
+    set summary [logic_summary [slurp $log]]
+    foreach line [dict get $summary failures] {
+        puts stderr $line
+    }
+    puts "failures = [dict get $summary failed]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] > 0} {
+        set parameters [lindex $argv 0]
+    }
+    if {[catch {run_logic $parameters} message]} {
+        puts stderr "logic: $message"
+        exit 1
+    }
+}
