@@ -6,6 +6,7 @@ missing=()
 command -v tclsh >/dev/null || missing+=(tcl)
 command -v make >/dev/null || missing+=(make)
 command -v patch >/dev/null || missing+=(patch)
+command -v gnuplot >/dev/null || missing+=(gnuplot-nox)
 if ! echo 'package require tcltest 2.5' | tclsh >/dev/null 2>&1; then
     missing+=(tcl)
 fi
