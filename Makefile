@@ -10,7 +10,7 @@ CONFIG := signoff/ormflux.toml
 
 .PHONY: all netlists cosim run test tcltest signoff clean
 
-all: netlists cosim layout
+all: netlists cosim layout digital-spice
 
 netlists: $(NETLISTS)
 
@@ -21,14 +21,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
-
-# counter for d_cosim (Icarus through ngspice's ivlng shim)
-cosim: build/cosim/ormflux_counter_cosim.vvp
-
-# The wrapper goes first so that its timescale reaches the counter
-build/cosim/ormflux_counter_cosim.vvp: rtl/ormflux_counter_cosim.sv rtl/ormflux_counter.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -Wall -Wno-timescale -s ormflux_counter_cosim -o $@ $^
 
 # counter testbench in Icarus, failing on any failed check
 .PHONY: logic-test
@@ -97,3 +89,92 @@ mismatch-breakdown: netlists
 crossings: all
 	signoff run crossings/ormflux_crossings.toml; \
 	tclsh tools/crossings_table.tcl build/signoff/ormflux_crossings $$(git rev-parse --short HEAD) > doc/crossings.rst
+
+# Logic
+# The kit's clock-gating cell is taken alone from its Verilog models, because
+# Icarus warns about the edge-sensitive ifnone paths of many other cells.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+DIGITAL_RTL := rtl/ormflux_digital.sv rtl/ormflux_control.sv rtl/ormflux_counter.sv
+
+cosim: build/cosim/ormflux_digital_cosim.vvp
+
+build/logic/sg13g2_lgcp_1.v: $(KIT_VERILOG)/sg13g2_stdcell.v
+	@mkdir -p build/logic
+	sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $< > $@
+	@grep -q '^endmodule' $@ || { echo "no sg13g2_lgcp_1 in $<"; rm -f $@; exit 1; }
+
+build/cosim/ormflux_digital_cosim.vvp: rtl/ormflux_digital_cosim.sv $(DIGITAL_RTL) \
+  build/logic/sg13g2_lgcp_1.v $(KIT_VERILOG)/sg13g2_udp.v
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -s ormflux_digital_cosim -o $@ $^
+
+# Flow
+# The stock OpenROAD flow on ormflux_digital as the flow bench runs it, and
+# its final netlist as the kit's transistors, outside all and CI
+FLOW_WORK := build/flow
+FLOW_NETLIST := $(FLOW_WORK)/results/ihp-sg13g2/ormflux_digital/base/6_final.v
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+DIGITAL_PORTS := clk rst_n sample range_select window_select pulse en range count done busy
+
+.PHONY: flow digital-spice
+flow:
+	tclsh benches/flow.tcl $(FLOW_WORK)
+
+# The bench writes figures.txt once the whole run has passed
+$(FLOW_WORK)/figures.txt: rtl/ormflux_counter.sv rtl/ormflux_control.sv rtl/ormflux_digital.sv \
+  benches/flow.tcl $(wildcard flow/*)
+	tclsh benches/flow.tcl $(FLOW_WORK)
+
+digital-spice: $(FLOW_WORK)/ormflux_digital.spice
+
+$(FLOW_WORK)/ormflux_digital.spice: $(FLOW_WORK)/figures.txt tools/digital_spice.tcl
+	tclsh tools/digital_spice.tcl $(FLOW_NETLIST) $(STDCELL_SPICE) $@ $(DIGITAL_PORTS)
+
+# Datasheet
+# Plots of the recorded runs and the model's record, outside all and CI. They
+# are drawn under build/datasheet and copied to doc/ once every one is drawn.
+# gnuplot only warns about a missing or empty data file and draws the rest,
+# so anything it writes to stderr fails the plot.
+DATASHEET_RUNS ?= build/signoff/ormflux
+DATASHEET_COMPARATOR_RUNS ?= build/signoff/ormflux_comparator
+MODEL_RECORD ?= build/model-record
+DATASHEET_WORK := build/datasheet
+DATASHEET_PLOTS := transfer_low transfer_high nonlinearity mismatch_sample wake cmfb_loop
+
+.PHONY: datasheet
+datasheet:
+	rm -rf $(DATASHEET_WORK)
+	tclsh tools/datasheet_data.tcl $(DATASHEET_RUNS) $(DATASHEET_COMPARATOR_RUNS) $(MODEL_RECORD) $(DATASHEET_WORK)
+	@for plot in $(DATASHEET_PLOTS); do \
+	  echo "gnuplot -c doc/plots/$$plot.gp $(DATASHEET_WORK) $(DATASHEET_WORK)/$$plot.png"; \
+	  gnuplot -c doc/plots/$$plot.gp $(DATASHEET_WORK) $(DATASHEET_WORK)/$$plot.png 2> $(DATASHEET_WORK)/$$plot.log; \
+	  status=$$?; cat $(DATASHEET_WORK)/$$plot.log; \
+	  if [ $$status -ne 0 ] || [ -s $(DATASHEET_WORK)/$$plot.log ]; then echo "datasheet: $$plot.gp failed"; exit 1; fi; \
+	done
+	for plot in $(DATASHEET_PLOTS); do cp $(DATASHEET_WORK)/$$plot.png doc/$$plot.png || exit 1; done
+	cp $(DATASHEET_WORK)/captions.txt doc/plots/captions.txt
+
+# Model record
+# The model bench at each corner, then the model over the full transfer in
+# both ranges and the energy per sample, outside CI. The record goes to
+# doc/model_record.rst with the commit that made it.
+MODEL_CORNERS := typical slow_cold fast_hot
+
+.PHONY: model-record
+model-record: all
+	rm -rf $(MODEL_RECORD)
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RECORD)/runs/$$corner > $(MODEL_RECORD).$$corner.log 2>&1 & \
+	done; wait
+	tclsh tools/model_record.tcl $(MODEL_RECORD) "the model bench's runs at commit $$(git describe --always --dirty)" \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_RECORD)/runs/$(corner)/spec/model/$(corner)/model.par) \
+	  > doc/model_record.rst
+
+# Parameters of the model at typical for the logic bench, from the model
+# bench's run, outside CI
+.PHONY: model-parameters
+model-parameters: all
+	rm -rf build/model-parameters
+	signoff sim $(CONFIG) model --corner typical --out build/model-parameters
+	{ echo "# Generated by make model-parameters from signoff sim $(CONFIG) model --corner typical at commit $$(git describe --always --dirty)"; \
+	  cat build/model-parameters/spec/model/typical/model.par; } > tests/cases/model_typical.par

@@ -51,6 +51,12 @@ if {[catch {
     set env(TMPDIR) /tmp
     set env(TERM) xterm
 
+    # Under make -j the parent's job server reaches the stock flow, whose
+    # steps then race for files that are not written yet, so it runs alone.
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain env($name)
+    }
+
     # Flow on one core
     file delete -force $work
     file mkdir $work

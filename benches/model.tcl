@@ -96,10 +96,13 @@ if {[catch {
         dict set leak $range [expr {[ramp_average $values] + $dark}]
     }
 
-    # Sleep current. The active current is the loop's at 50 nA less the
-    # photocurrent, so the toggle's share is left out.
-    set powerdown [deck_figures [run_deck powerdown]]
-    require_figures $powerdown current_na powerdown
+    # Sleep current: the analog blocks settled in a transient, the logic at
+    # its operating point. The active current is the channel's at 20 nA less
+    # the photocurrent.
+    set sleep [deck_figures [run_deck model_sleep]]
+    require_figures $sleep analog_na model_sleep
+    set logicSleep [deck_figures [run_deck model_logic_sleep]]
+    require_figures $logicSleep logic_na model_logic_sleep
 
     # Parameters
     set offset [comparator_offset [run slope 1] [run delay_s0 1] [run delay_s1 1]]
@@ -126,7 +129,7 @@ if {[catch {
         t_rst $reset \
         t_wake [run wake 1] \
         i_active [run supply 1] \
-        i_sleep [expr {[dict get $powerdown current_na] * 1e-9}]]
+        i_sleep [expr {([dict get $sleep analog_na] + [dict get $logicSleep logic_na]) * 1e-9}]]
     foreach index {1 2 3} point {0 1 2} {
         dict set parameters slope_$index [run slope $point]
         dict set parameters t_comp_$index [run comparator_delay $point]

@@ -333,3 +333,128 @@ fixture at 119 and 371 nA, which agreed within 0.03 deg), so the fixture is
 the pessimistic side at fast_hot. On the extracted comparator with 1 MOhm
 sense resistors it reads 71.6 deg at fast_hot. The wiring between PA, PB and
 CMS adds about 7 fF to each sense capacitor there.
+
+Model: the comparator's delay and the reset time with S held
+------------------------------------------------------------
+
+The first model bench read its parameters from a loop of integrator,
+comparator and delay block with S held by the bench, so that the offset
+kept one sign. At slow_cold the model came out 1.1% low at 50 nA against
+the transistor channel (``signoff sim signoff/ormflux.toml model --corner
+slow_cold``, schematic with the comparator extracted). Probing the channel
+showed why: RST stays high until OUT falls, and in the channel the swap at
+the rising edge of RST flips the comparator at once, so OUT falls 105 ns
+after it rose. With S held, OUT falls only when PD is back above VREF, so
+the loop's reset lasted 16 ns longer, and its shorter recharge of PD moved
+the start level too. The parameter runs are now the channel itself, toggle
+included, at currents apart from the three check points (1.5, 20 and
+250 nA in low range, 150 nA and 1 uA in high range), and each parameter is
+read at its own block's ports: the comparator's delay from PD crossing
+VREF to OUT, the reset from OUT to the fall of RST, the integrator's
+capacitance from the slope of PD and its start level and lag per range from
+the ramp times at two currents. The worst error is now 0.46% (slow_cold),
+against 2%.
+
+Model: leakage steps and the bank behind the range switch
+---------------------------------------------------------
+
+The first leakage deck stepped PD down every 2 us and read each level 1 us
+into its step. At slow_cold the high range read -519 pA, because the bank
+behind the stacked range switch was still discharging into PD. Each level is
+now held 3 us and read from 2 to 2.9 us into its step, which matches runs
+that hold one level from the start to 0.1%. The windows also keep clear of
+the charge that each step moves, which read -15 nA when a window touched an
+edge. The deck's operating point fails at slow_cold, for a reason not found
+yet, and the transient start that ngspice falls back to costs 15 s of the
+deck's 21 s.
+
+Model bench CPU
+---------------
+
+Each reset costs about 4 s of CPU at slow_cold, far more than a ramp, so the
+bench stops every run as soon as it has the edges it reads: a parameter run
+after the wake period and one more, a check after two more. The largest
+time step (period over 200) changes the check frequencies by 0.001% against
+period over 50, and a charge tolerance of 3e-15 C saved nothing here.
+
+Power-down: the logic's leakage
+-------------------------------
+
+With the flowed ``ormflux_digital`` in the ``powerdown`` bench as the kit's
+transistors, the whole IP first drew 1411 nA at fast_hot against 100 nA
+(``signoff sim signoff/ormflux.toml powerdown --corner fast_hot``), 35.3 nA
+in the analog blocks and 1376 nA in the logic. One sg13g2_dfrbpq_1 leaks
+about 12.9 nA at ff, 1.32 V and 70 C by the kit's models, and the first flow
+placed 44 of them and 228 other cells. The plan's budget of 60 nA for the
+logic came from the Liberty's leakage at -40 C and was about 20 times too
+low.
+
+Three attempts were made on the flowed logic, each measured as the kit's
+transistors at fast_hot with the reset released after four CLK cycles and
+CLK then stopped (a 20 us transient, supply averaged over the last 10 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Cells
+     - Flops
+     - Logic (nA)
+   * - first flow
+     -
+     - 272
+     - 44
+     - 1411
+   * - 1
+     - no port buffers, a clock tree of buf_1 on clk and the gated clock
+       only, hold margin 0.05 ns (which drops the hold delay cells)
+     - 238
+     - 44
+     - 1112
+   * - 2
+     - no cells of drive 2 or more
+     - 239
+     - 44
+     - 1096
+   * - 3
+     - the count takes the synchronized code into its low four bits and
+       steps the upper eight when the code wraps, with no adder
+     - 241
+     - 44
+     - 1085
+
+The flow's rows still hold after each (no violation, hold slack 59 ps at the
+fast corner). One synchronizer stage instead of two would save 87 nA more,
+but it changes the latency that the logic bench checks, and a 500 ns clock
+does not need it for settling, so it stays. The limit cannot be reached with
+the kit's standard cells. The 13 cells that must hold the count and done
+through sleep draw 126 nA or more at fast_hot even as the kit's
+lowest-leakage latches (dllrq_1, 9.7 nA holding 0), against the 65 nA that
+the analog blocks leave. A retention register of thick-oxide or long-channel
+devices, or a host that reads the count before it stops CLK and removes the
+logic's supply, would be needed. The row stays on the pending list as
+measured and unmet.
+
+The bench itself takes the operating point, because EN low clears the toggle
+and holds RST, and rst_n low clears every flop. On the first flow that read
+2.6% less in the logic than the transient with the reset released, and took
+19 s of CPU against 300 s. With CLK left running at
+2 MHz the IP draws 3.38 uA (stretch row ``sleep_clock_running``), which is
+why the host stops CLK between samples.
+
+The analog blocks' operating point fails at slow_cold in power-down (gmin
+and source stepping both fail), and the fallback was still running after
+12 minutes of CPU when it was stopped. The model bench therefore takes the analog
+sleep current from a transient and the logic's from its operating point in
+two decks.
+
+Reset width in the channel at fast_hot
+--------------------------------------
+
+The model bench reads the reset width inside the channel, where the bias
+block feeds the delay block. At fast_hot it is 23.5 ns, under the 25 ns that
+the architecture gives as the floor of the reset width, while the ``delay``
+bench, fed from a fixed 100 nA, holds its row. The channel still meets every
+row at fast_hot (the reset recharges PD in time), so the short reset is
+listed rather than fixed for now.

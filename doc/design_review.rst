@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reading and arithmetic only,
 a second review of the plan added two cases, and a review of the first cut
 and the plan's new parts added DR-13 to DR-21. The table keeps each finding
 with its failing case, its severity, the fix and the test or run that covers it
-now. "Not yet built" names the part that will cover it.
+now.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +46,8 @@ now. "Not yet built" names the part that will cover it.
      - RST is held high after EN until the bias block raises READY. The
        READY timer also outlasts the comparator's own settling from
        power-down, which the first cut did not (see the design notes).
-     - ``wake`` at every corner. The planted fault that releases RST at EN is
-       not yet built.
+     - ``wake`` at every corner. Fault ``rst_released_at_en`` (READY tied to
+       EN in the core) fails ``wake_period_error``.
    * - DR-4
      - medium
      - slow_cold, high range. With cap_cmim at +10% and 150 ns of fixed time,
@@ -68,9 +68,10 @@ now. "Not yet built" names the part that will cover it.
      - typical, above the top of a range. S toggles faster than a 2 MHz
        synchronizer resolves, so the count folds back.
      - Count monotonic up to saturation at 4095, never a fold.
-     - Project row ``counter_error`` (bench ``counter``, pulses above clk/2)
-       and the counter's Icarus testbench. The model's counts at 2, 5 and 20
-       times the top current are not yet built.
+     - Project row ``counter_error`` (bench ``counter``, pulses above clk/2),
+       the counter's Icarus testbench, the ``logic`` bench (2 uA in low range
+       and 20 uA in high range must read 4095) and the model record's counts
+       up to 2 uA in both ranges (``make model-record``).
    * - DR-7
      - medium
      - Any corner. Opening the CM loop at the CMFB output removes the load
@@ -89,8 +90,10 @@ now. "Not yet built" names the part that will cover it.
        inputs from the wrong nets.
      - A wrapper with one input and one output vector whose bit order is
        written once.
-     - Project row ``counter_error`` (d_cosim deck at a known pulse rate with
-       an exact count) and ``system``.
+     - Project row ``counter_error`` (the ``ormflux_digital`` wrapper in a
+       d_cosim deck at three known pulse rates with exact counts, which also
+       reads EN, RANGE, busy and done) and ``system``, where the logic drives
+       the channel's EN and RANGE.
    * - DR-9
      - medium
      - fast_hot, EN low. The counter's flip-flops leak 55 to 90 nA, and a
@@ -98,8 +101,11 @@ now. "Not yet built" names the part that will cover it.
        d_cosim sees none of it.
      - Counter clock gated when idle, leakage measured from the flowed
        netlist.
-     - Not yet built: needs the flowed counter as transistors in
-       ``powerdown``.
+     - ``powerdown`` at fast_hot with the flowed ``ormflux_digital`` as the
+       kit's transistors and CLK stopped, and the stretch row
+       ``sleep_clock_running`` with CLK left running. The logic alone draws
+       about 1050 nA there, far above the plan's budget, so
+       ``powerdown_current`` is missed and listed (design notes).
    * - DR-10
      - medium
      - CI on 8 cores. The CPU table left out the analog configuration and the
@@ -113,7 +119,9 @@ now. "Not yet built" names the part that will cover it.
      - A duty-cycled sample. With rst_n tied to EN the count is cleared at
        sleep, before the host reads it.
      - Counter reset apart from EN; count and done held until the next start.
-     - The counter's Icarus testbench (count held after the window).
+     - The counter's Icarus testbench (count held after the window) and the
+       ``logic`` bench (count and done held through sleep with CLK stopped,
+       cleared when the next window opens).
    * - DR-12
      - low
      - dark_200pa at 70 C. The fixture's own dark current makes the result
@@ -189,14 +197,17 @@ now. "Not yet built" names the part that will cover it.
      - The comparator's tails and level-restoring stage return through a
        footer switched by EN, and the integrator's NAND, RANGE inverter and
        switches are stacked or narrowed.
-     - ``powerdown`` at fast_hot. The flowed logic as transistors in that
-       bench is not yet built.
+     - ``powerdown`` at fast_hot, now with the flowed logic as transistors:
+       the analog blocks draw 35.3 nA and the logic about 1050 nA, so the
+       row is missed and listed (design notes).
    * - DR-18
      - medium
      - Two samples in a row with the counter's clock gated to the window.
      - Gate opens one cycle before a one-cycle start pulse and closes one
        cycle after done.
-     - Not yet built: the control logic and its logic bench.
+     - The ``logic`` bench: back-to-back samples at different light levels
+       and ranges, a reset in a window, every window length, with monitors
+       on EN, RANGE, busy and done.
    * - DR-19
      - medium
      - A tied-swap fault aimed at the 30-sample alternation row reruns 90
@@ -209,7 +220,9 @@ now. "Not yet built" names the part that will cover it.
      - model bench. One shared fixed time and the leakage bench's midpoint
        figure each break the 2% row.
      - Fixed time per range, leakage averaged over the ramp.
-     - Not yet built: the real-number model and its bench.
+     - ``model`` at every corner. Each range has its own start level and
+       lag, and the leakage is the mean of five levels from VDD to VREF at
+       both states of S, plus the fixture's dark current.
    * - DR-21
      - medium
      - The cmfb bench opened the loop in a sed copy of the schematic, so

@@ -2,11 +2,12 @@
 //
 // A 4-bit Gray counter clocked by pulse is held at zero while enable is low,
 // and counts from the clk edge that raises enable. Its code crosses into the
-// clk domain through two flops per bit, and every clk cycle adds the step
-// between the synchronized code and the low four bits of a 12-bit count that
-// saturates at 4095. The control raises enable on the edge that takes start,
-// which clears count and done, and sends stop two cycles after the window's
-// last edge. Count and done then hold until the next start.
+// clk domain through two flops per bit. Every clk cycle the synchronized code
+// replaces the low four bits of a 12-bit count, whose upper bits step when
+// the code wraps, and the count saturates at 4095. The control raises enable
+// on the edge that takes start, which clears count and done, and sends stop
+// two cycles after the window's last edge. Count and done then hold until the
+// next start.
 
 module ormflux_counter (
     input  logic        clk,
@@ -58,12 +59,15 @@ module ormflux_counter (
     //
     // Code and count both start from zero, so below saturation the count's
     // low four bits are the code it has taken so far, and no flops are spent
-    // on the previous code. Once saturated the sum never falls below 4095.
-    logic [3:0]  step;
-    logic [12:0] sum;
+    // on the previous code. A code below those bits has wrapped, which steps
+    // the upper bits. We write it this way rather than as count plus the
+    // step, because the adder costs gates that leak in sleep. A wrap from
+    // 4080 or more saturates, and 4095 then holds.
+    logic [3:0] code;
+    logic       wrap;
 
-    assign step = gray_to_binary(sync_second) - count[3:0];
-    assign sum = {1'b0, count} + {9'd0, step};
+    assign code = gray_to_binary(sync_second);
+    assign wrap = code < count[3:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -73,7 +77,7 @@ module ormflux_counter (
             count <= '0;
             done  <= 1'b0;
         end else if (!done) begin
-            count <= sum[12] ? 12'hfff : sum[11:0];
+            count <= wrap && &count[11:4] ? 12'hfff : {count[11:4] + 8'(wrap), code};
             if (stop)
                 done <= 1'b1;
         end

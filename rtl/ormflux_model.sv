@@ -187,21 +187,25 @@ module ormflux_model (
 
         forever begin
             drop = v_gap + v_start[index] + (s ? v_os : -v_os);
+            // A remainder shorter than the time precision ends the ramp, so
+            // rounding can never leave a wait of zero that repeats forever.
             while (drop > 0.0) begin
                 ramp = (photocurrent + i_leak[index]) / c_int[index];
                 started = $realtime;
-                if (ramp <= 0.0)
-                    @(photocurrent);
-                else
-                    fork
-                        #(drop / ramp * NS);
-                        @(photocurrent);
-                    join_any
-                disable fork;
-                if (ramp > 0.0)
-                    drop = drop - ramp * ($realtime - started) / NS;
-                if (drop < 1e-9 * v_gap)
+                if (ramp > 0.0 && drop / ramp < 1e-14)
                     drop = 0.0;
+                else begin
+                    if (ramp <= 0.0)
+                        @(photocurrent);
+                    else
+                        fork
+                            #(drop / ramp * NS);
+                            @(photocurrent);
+                        join_any
+                    disable fork;
+                    if (ramp > 0.0)
+                        drop = drop - ramp * ($realtime - started) / NS;
+                end
             end
 
             fixed = comparator_delay(ramp) + t_lag[index];
