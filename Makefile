@@ -138,6 +138,7 @@ $(FLOW_WORK)/ormflux_digital.spice: $(FLOW_WORK)/figures.txt tools/digital_spice
 DATASHEET_RUNS ?= build/signoff/ormflux
 DATASHEET_COMPARATOR_RUNS ?= build/signoff/ormflux_comparator
 MODEL_RECORD ?= build/model-record
+DATASHEET_RUN ?= the signoff runs in $(DATASHEET_RUNS) and $(DATASHEET_COMPARATOR_RUNS)
 DATASHEET_WORK := build/datasheet
 DATASHEET_PLOTS := transfer_low transfer_high nonlinearity mismatch_sample wake cmfb_loop
 
@@ -153,6 +154,12 @@ datasheet:
 	done
 	for plot in $(DATASHEET_PLOTS); do cp $(DATASHEET_WORK)/$$plot.png doc/$$plot.png || exit 1; done
 	cp $(DATASHEET_WORK)/captions.txt doc/plots/captions.txt
+	tclsh tools/datasheet_table.tcl "$(DATASHEET_RUN)" \
+	  signoff/ormflux.limits.toml $(DATASHEET_RUNS)/spec/values.csv \
+	  signoff/ormflux.toml $(DATASHEET_RUNS)/spec/values.csv \
+	  signoff/ormflux_comparator.limits.toml $(DATASHEET_COMPARATOR_RUNS)/spec/values.csv \
+	  > $(DATASHEET_WORK)/datasheet_table.rst
+	cp $(DATASHEET_WORK)/datasheet_table.rst doc/datasheet_table.rst
 
 # Model record
 # The model bench at each corner, then the model over the full transfer in

@@ -440,7 +440,8 @@ The bench itself takes the operating point, because EN low clears the toggle
 and holds RST, and rst_n low clears every flop. On the first flow that read
 2.6% less in the logic than the transient with the reset released, and took
 19 s of CPU against 300 s. With CLK left running at
-2 MHz the IP draws 3.38 uA (stretch row ``sleep_clock_running``), which is
+2 MHz the IP draws 2.47 uA in the CI run of 3fd2a19 (stretch row
+``sleep_clock_running``, 2.44 uA of it in the logic), which is
 why the host stops CLK between samples.
 
 The analog blocks' operating point fails at slow_cold in power-down (gmin
@@ -458,3 +459,10 @@ the architecture gives as the floor of the reset width, while the ``delay``
 bench, fed from a fixed 100 nA, holds its row. The channel still meets every
 row at fast_hot (the reset recharges PD in time), so the short reset is
 listed rather than fixed for now.
+
+Crossings record before the logic's leakage
+-------------------------------------------
+
+The crossings record (``doc/crossings.rst``) is from the run before the
+logic joined the ``powerdown`` bench, and ``make crossings`` has not been
+run since. Its powerdown rows count the analog blocks alone.

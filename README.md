@@ -31,26 +31,33 @@ the preamplifier offset, and a pair of periods is free of it.
                      +-----+---------------------------+--+
                      | ormflux_bias: beta multiplier, READY|<--- EN
                      +-------------------------------------+
-  PULSE --> ormflux_counter (SystemVerilog, 4-bit Gray pulse counter, 12-bit
-            saturating count over 512 CLK cycles)
+  PULSE --> ormflux_digital (SystemVerilog on sg13g2_stdcell): ormflux_counter,
+            a 4-bit Gray pulse counter synchronized to CLK with a 12-bit
+            saturating count, and ormflux_control, which raises EN and RANGE
+            for one sample, waits for the wake-up, opens a window of 256 to
+            2048 CLK cycles and gates the counter's clock to it
 ```
 
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/ormflux.toml` and
 `signoff run signoff/ormflux_comparator.toml` of `.ci/run` on a clean clone
-of commit f6aedee (their `build/signoff/*/spec/values.csv` and the run folders
+of commit 3fd2a19 (their `build/signoff/*/spec/values.csv` and the run folders
 beside them). The channel's benches simulate the integrator, delay, bias and
 toggle as schematics, with the kit's junction areas and estimated wire loads,
 and the comparator extracted from its layout (Magic, capacitance only); the
-comparator's own rows use the extraction alone. `signoff sim
+comparator's own rows use the extraction alone. The logic runs as RTL in the
+`logic`, `counter` and `system` benches, and as the flowed netlist of the
+kit's transistors in `powerdown` and `sleep_clock`. The model's row compares
+the real-number model with the same transistor channel. `signoff sim
 signoff/ormflux.toml BENCH --corner CORNER` repeats any one of them, and
 `--schematic` runs the comparator's schematic instead. Each row is held at
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and
 fast_hot (ff, 1.32 V, 70 C, passives bcs) unless it names its corner, and the
 table gives the worst. The aim is the margin we hold ourselves to, tighter
-than the limit. A row or aim that is not met, and every part not built yet, is
-listed in `signoff/pending`.
+than the limit. A row or aim that is not met is listed in `signoff/pending`.
+The datasheet (`doc/datasheet.rst`) gives every row with its least, typical
+and greatest figure from the same run.
 
 | Figure | Worst (corner) | Limit | Aim | Bench |
 |---|---|---|---|---|
@@ -67,24 +74,35 @@ listed in `signoff/pending`.
 | CMFB phase margin, extracted comparator | 71.6 deg (fast_hot) | 50 deg | 60 deg | cmfb |
 | Bias within 1% of final after EN | 0.37 us (slow_cold) | 1 us | | bias |
 | Active current less the photocurrent, 50 nA | 4.45 uA (typical) | 10 uA | 5 uA | supply |
-| Power-down current, low and high range | 34.9 and 35.3 nA (fast_hot), aim missed | 100 nA | 30 nA | powerdown |
+| Power-down current, whole IP with the flowed logic, CLK stopped | 1085 nA (fast_hot), missed: 35.3 nA analog, 1049 nA logic | 100 nA | | powerdown |
+| Sleep current with CLK left running (stretch) | 2.47 uA (fast_hot), missed | 100 nA | | sleep_clock |
 | 200 pA against the ideal, 70 C (stretch) | 22.9% (fast_hot), 6.6% (typical), missed | 5% | | dark |
-| Count against the ideal, 50 nA, one 512-cycle window | 0.9375, 80 counts (typical) | 0.85 to 1.15 | | system |
-| Leakage into PD at VDD - 0.15 V | 0.026 nA (fast_hot) | 0.25 nA | | leakage |
+| Count against the ideal, 50 nA, one 512-cycle window, logic in d_cosim | 0.9375, 80 counts (typical) | 0.85 to 1.15 | | system |
+| Model against the transistors, 2 and 50 nA low, 500 nA high | 0.46% (slow_cold), 0.12% (typical) | 2% | | model |
+| Logic bench failures (145 checks, reset test included) | 0 | 0 | | logic |
+| Routing violations after the stock flow | 0 | 0 | | flow |
+| Setup slack, slow and fast corner, 5% derate | 48.7 and 49.3 ns | 0 | | flow |
+| Hold slack, slow and fast corner, 5% derate | 0.201 and 0.059 ns | 0 | | flow |
+| Leakage into PD at VDD - 0.15 V | 0.027 nA (fast_hot) | 0.25 nA | | leakage |
 | Comparator OUT low and high, share of VDD | 0.0003% and 99.9999% (fast_hot) | 10% and 90% | | comparator |
-| Reset width | 46.3 ns (slow_cold), 39.3 ns (typical) | 25 to 60 ns | | delay |
-| Counter in d_cosim against the exact count | 0 | 0 | | counter |
+| Reset width, delay bench | 46.3 ns (slow_cold), 39.3 ns (typical) | 25 to 60 ns | | delay |
+| Reset width in the channel (typical; 23.5 ns at fast_hot is listed) | 43.3 ns | 25 to 60 ns | | model |
+| Logic in d_cosim against the exact count | 0 | 0 | | counter |
 | Comparator DRC errors, LVS | 0, match | 0, match | | ormflux_comparator |
 
 The alternation in one mismatch sample (`mismatch`, typical, sample 1, 10 nA,
-low range, extracted comparator): T1 = 15.630 us, T2 = 15.092 us, and the
-pair average is 15.361 us. The split is 3.5% of the period, and the pair
-carries none of it.
+low range, extracted comparator) is plotted in the datasheet. Across the 30
+samples the split has a sigma of 4.43% of the period, and the pair carries
+none of it.
 
-Three planted faults are caught in the same run: both swap selects tied
-(`alternation_short` reads 0 against 0.9), the CMFB sense capacitors left out
-of the comparator (phase margin 28.9 to 34.7 deg against 50) and a swap
-switch's gate drawn on the wrong select (LVS).
+Six planted faults are caught in the same run. In the channel: both swap
+selects tied (`alternation_short` reads 0 against 0.9), READY tied to EN so
+RST is released at EN (`wake_period_error` 1.29 to 2.24% against 1%), the
+delay block's starving devices at the reference's size (`model_reset_width`
+200.7 ns against 25 to 60 ns) and a wrong Gray decode in the counter (the
+logic bench fails 23 checks). In the comparator: the CMFB sense capacitors
+left out (`cmfb_phase_margin` 28.9 to 34.7 deg against 50) and a swap switch's gate drawn on
+the wrong select (LVS).
 
 The comparator as drawn (`make layout-png`, generated by
 `tools/layout_png.py`): the sense resistors on the left with their capacitors
@@ -94,15 +112,14 @@ the input quad with its dummies, and the tails.
 ![Comparator layout](doc/ormflux_comparator_layout.png)
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
-of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 2787 CPU
-seconds in 507 s of wall time. The decks of the CI run of commit 3184d9b,
-rerun six at a time on the same 8 cores, took 199 s of CPU (system), 73 s
-(linearity_high at slow_cold), 42 s (dark at fast_hot), 21 s (wake at
-slow_cold) and 19 s (a mismatch sample at slow_cold). Every bench keeps
+of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 3478 CPU
+seconds in 738 s of wall time. Runs repeated with `signoff sim` on the same 8
+cores while other work ran took about 190 s of CPU (system), 110 to 140 s
+(model, one corner), 89 s (sleep_clock), 77 s (the flow bench's own count),
+19 s (powerdown) and 19 s (a mismatch sample at slow_cold). Every bench keeps
 signoff's 30 minute time-out, which each meets more than three times over on a
-machine 2.5 times slower. The system run and a mismatch sample are still over
-their CPU budgets there (about 500 s against 300 s, and 48 s against 40 s),
-and both are on the pending list.
+machine 2.5 times slower. The system, model, sleep_clock and mismatch runs are
+over their CPU budgets there, and all four are on the pending list.
 
 ## Use
 
@@ -111,7 +128,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | Command | What it does |
 |---|---|
 | `bash tools/setup.sh && make run` | installs the Debian packages that are missing, builds the netlists, the comparator's layout and the counter, then runs the whole channel at the typical corner (50 nA, low range, one 512-cycle window) and prints its count and frequency |
-| `bash tools/setup.sh && make -j8 test` | installs what is missing, builds everything and runs the project's tests: the Tcl measurement suite (tcltest) and the counter's Icarus testbench |
+| `bash tools/setup.sh && make -j8 test` | installs what is missing, builds everything (netlists, the comparator's layout, the logic for d_cosim, and the logic through the stock OpenROAD flow as the kit's transistors) and runs the project's tests: the Tcl suites (tcltest) and the counter's Icarus testbench |
 
 `bash .ci/run` is what CI runs. It calls the test command above, runs
 `signoff run` on each configuration in `signoff/` and prints
@@ -124,6 +141,10 @@ Targets that run outside CI, each with its results recorded in `doc/`:
 | `make mismatch-breakdown` | the mismatch bench at typical with the mismatch of one group of devices kept at a time (10 samples each); the table is in `doc/design_notes.rst` |
 | `make crossings` | every block's shortest bench at the crossings of the supply, temperature and process ranges (`crossings/ormflux_crossings.toml`), written to `doc/crossings.rst` |
 | `make layout-png` | the comparator's layout as `doc/ormflux_comparator_layout.png` (KLayout through `$PYTHON_EXE`, `tools/layout_png.py`) |
+| `make model-record` | the model bench at the three corners, then the real-number model over 20 currents from 200 pA to 2 uA in each range and the energy per sample at 1, 10 and 100 samples per second, written to `doc/model_record.rst` |
+| `make model-parameters` | the model's parameters at typical from the model bench, for the logic bench (`tests/cases/model_typical.par`) |
+| `make datasheet` | the datasheet's plots and its table of electrical characteristics from the last `signoff run` and the model record (gnuplot, `tools/datasheet_data.tcl`, `tools/datasheet_table.tcl`) |
+| `make flow` | the stock OpenROAD flow on `ormflux_digital` into `build/flow`, as the `flow` bench runs it |
 
 ## Tools
 
@@ -131,8 +152,10 @@ The project needs the machine's `signoff` command, the project's sign-off. It
 is not part of this repository. Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending
 list. It also needs xschem, ngspice with the Icarus shim for d_cosim, Icarus
-Verilog, Tcl 8.6 with tcltest, Magic, the klayout Python module in
-`$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Verilog, Tcl 8.6 with tcltest and tcllib, Magic, the klayout Python module in
+`$PYTHON_EXE`, OpenROAD-flow-scripts under `$FLOW_HOME` with yosys and
+OpenROAD, gnuplot (installed from Debian by `tools/setup.sh`), and the IHP
+SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -140,17 +163,18 @@ Verilog, Tcl 8.6 with tcltest, Magic, the klayout Python module in
 |---|---|
 | `xschem/` | leaf cells with their symbols: integrator, comparator, delay, bias, toggle |
 | `spice/ormflux.spice` | `ormflux_core` and the top `ormflux` |
-| `rtl/` | the counter and its d_cosim wrapper |
+| `rtl/` | the counter, the sample control, their top `ormflux_digital` and its d_cosim wrapper, and the real-number model `ormflux_model` |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for `ormflux_digital`, and its timing session |
 | `benches/` | ngspice benches, their Tcl figure scripts and the bench fixtures |
-| `tcl/` | the measurement package (edges, periods, pairs, line fit, loop gain and phase margin, step ringing, figures) |
-| `tests/` | tcltest suites, the counter testbench, test cases |
+| `tcl/` | the measurement package (edges, periods, pairs, line fit, loop gain and phase margin, step ringing, figures) and the model package (parameters from the channel's runs, the model's error, energy per sample) |
+| `tests/` | tcltest suites, the counter testbench, test cases, the model's parameters at typical for the logic bench |
 | `layout/` | the comparator's Magic script and the step that adds the rhigh implants Magic leaves out |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | the channel's configuration (kind models), the drawn comparator's (kind analog), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings record |
-| `doc/` | design review table, design notes, crossings record, layout picture |
-| `tools/` | set-up script, mismatch breakdown, crossings table, layout picture |
-| `Makefile` | netlists, layout, the counter for d_cosim, tests, and the records above |
+| `doc/` | datasheet with its plots, design review table, design notes, crossings and model records, layout picture |
+| `tools/` | set-up script, mismatch breakdown, crossings table, layout picture, the flowed netlist to SPICE, the model record, the datasheet's data and table |
+| `Makefile` | netlists, layout, the logic for d_cosim and through the flow, tests, and the records above |
 
 The counter counts PULSE rather than transitions of S. A synchronized sample of
 S cannot see more than one transition in a clock cycle, so above the top of a
