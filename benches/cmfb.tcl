@@ -5,19 +5,6 @@ lappend auto_path [file join $root tcl]
 package require ormflux::measure
 namespace import ::ormflux::measure::*
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 if {[catch {
     set run [bench_env]
     set folder [dict get $run dir]
@@ -30,10 +17,10 @@ if {[catch {
     # opened copy and deck
     set netlist $::env(SIGNOFF_NETLIST)
     set cmcut [file join $folder ormflux_comparator_cmcut.spice]
-    spill $cmcut "* $netlist with the loop opened at the load gates\n[open_load_gates [slurp $netlist]]"
-    spill [file join $folder cmfb.sp] [string map [list \
+    write_text $cmcut "* $netlist with the loop opened at the load gates\n[open_load_gates [read_text $netlist]]"
+    write_text [file join $folder cmfb.sp] [string map [list \
         {$SIGNOFF_HEADER} $::env(SIGNOFF_HEADER) {$SIGNOFF_NETLIST} $netlist \
-        {$ROOT} $root {$CMCUT} $cmcut] [slurp [file join $root benches cmfb.sp]]]
+        {$ROOT} $root {$CMCUT} $cmcut] [read_text [file join $root benches cmfb.sp]]]
 
     # ngspice's own output goes to the log, where its errors void the run
     file delete [file join $folder tian.dat] [file join $folder cmstep.dat]

@@ -1,22 +1,12 @@
 # Logic bench: ormflux_digital around the channel's model in Icarus, with
 # the count of failed checks as its figure
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require ormflux::measure
+namespace import ::ormflux::measure::read_text ::ormflux::measure::write_text
 
 # Model parameters at typical, or the file given as the argument
 set parameters [file join $root tests cases model_typical.par]
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Passed and failed counts from the testbench's log, and its FAIL lines,
 # which must number as many as the summary says
@@ -59,7 +49,7 @@ proc run_logic {parameters} {
     set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set cells [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
     set gate [file join $folder sg13g2_lgcp_1.v]
-    spill $gate [cell_model [slurp [file join $cells sg13g2_stdcell.v]] sg13g2_lgcp_1]
+    write_text $gate [cell_model [read_text [file join $cells sg13g2_stdcell.v]] sg13g2_lgcp_1]
     set sources [list [file join $root benches logic_tb.sv]]
     foreach name {ormflux_digital ormflux_control ormflux_counter ormflux_model} {
         lappend sources [file join $root rtl $name.sv]
@@ -78,7 +68,7 @@ proc run_logic {parameters} {
         error "vvp failed, see $log"
     }
 
-    set summary [logic_summary [slurp $log]]
+    set summary [logic_summary [read_text $log]]
     foreach line [dict get $summary failures] {
         puts stderr $line
     }

@@ -7,24 +7,11 @@ package require ormflux::model
 namespace import ::ormflux::measure::*
 namespace import ::ormflux::model::*
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # A bench deck with the corner's header and netlist, $ROOT filled in and
 # .param lines replaced; ngspice's output goes to NAME.log
 proc run_deck {name {parameters {}}} {
     global root
-    set lines [split [slurp [file join $root benches $name.sp]] \n]
+    set lines [split [read_text [file join $root benches $name.sp]] \n]
     set deck [list [lindex $lines 0] ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
     foreach line [lrange $lines 1 end] {
         set line [string map [list {$ROOT} $root] $line]
@@ -35,11 +22,11 @@ proc run_deck {name {parameters {}}} {
         }
         lappend deck $line
     }
-    spill $name.sp [join $deck \n]
+    write_text $name.sp [join $deck \n]
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1}]} {
         error "ngspice failed on [file join [pwd] $name.sp]"
     }
-    set log [slurp $name.log]
+    set log [read_text $name.log]
     foreach line [split $log \n] {
         if {[regexp {^(Error|ERROR)[: ]|[Tt]imestep too small} $line]} {
             error "$name.sp: $line"
@@ -54,9 +41,9 @@ proc run_model {parameterFile current range stop edgesFile} {
         +photocurrent=$current +range=$range +enable_ns=201 \
         +stop_ns=[expr {$stop * 1e9}] +edges=$edgesFile]
     if {[catch {exec {*}$command > model.log 2>@1}] || ![file readable $edgesFile]} {
-        error "the model failed: [slurp model.log]"
+        error "the model failed: [read_text model.log]"
     }
-    set edges [lmap line [split [string trim [slurp $edgesFile]] \n] {string trim $line}]
+    set edges [lmap line [split [string trim [read_text $edgesFile]] \n] {string trim $line}]
     return [pair_frequency $edges]
 }
 

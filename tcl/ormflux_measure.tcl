@@ -8,7 +8,24 @@ namespace eval ::ormflux::measure {
         nonlinearity alternates split_pct worst_magnitude settled_pair \
         wake_figures mismatch_figures dark_error_pct fixture_dark_current reset_edges \
         bench_env print_figures tian_loop_gain phase_margin step_ringing \
-        open_load_gates
+        open_load_gates read_text write_text
+}
+
+# Whole text files, for the command benches' decks and logs
+proc ::ormflux::measure::read_text {path} {
+    if {![file readable $path]} {
+        error "missing $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::ormflux::measure::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # Table written by ngspice wrdata with wr_singlescale and wr_vecnames

@@ -132,4 +132,18 @@ test worst-2 {empty list fails} -body {
     worst_magnitude {}
 } -returnCodes error -result {no values}
 
+# whole text files
+test text-1 {written and read back whole} -setup {
+    set path [file join [temporaryDirectory] text_test.txt]
+} -body {
+    write_text $path "line one\nline two"
+    read_text $path
+} -cleanup {
+    file delete $path
+} -result "line one\nline two"
+
+test text-2 {a missing file fails} -body {
+    read_text [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {missing *no_such_file.txt}
+
 cleanupTests

@@ -5,6 +5,9 @@
 package require Tcl 8.6
 package require csv
 package require json
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require ormflux::measure
+namespace import ::ormflux::measure::read_text
 
 lassign $argv folder commit
 if {$folder eq "" || $commit eq ""} {
@@ -12,22 +15,12 @@ if {$folder eq "" || $commit eq ""} {
     exit 2
 }
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # figures: {row corner} -> values (a bench can print a row twice, as the
 # comparator bench does for each swap state)
 set rows {}
 set corners {}
 set units {}
-set lines [split [string trim [slurp [file join $folder spec values.csv]]] \n]
+set lines [split [string trim [read_text [file join $folder spec values.csv]]] \n]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     error "unexpected header in values.csv: [lindex $lines 0]"
 }
@@ -47,7 +40,7 @@ foreach line [lrange $lines 1 end] {
 }
 
 # verdict of each row
-set report [json::json2dict [slurp [file join $folder report.json]]]
+set report [json::json2dict [read_text [file join $folder report.json]]]
 set verdicts {}
 foreach item [dict get $report checks spec items] {
     dict set verdicts [dict get $item name] "[dict get $item status]: [dict get $item text]"
