@@ -113,7 +113,9 @@ the input quad with its dummies, and the tails.
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
 of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 3478 CPU
-seconds in 738 s of wall time. Runs repeated with `signoff sim` on the same 8
+seconds in 738 s of wall time. The CI run of commit a859cf5, whose only
+change is a shared file-reading helper for the command benches, gave the
+same figures in 3677 CPU seconds and 726 s. Runs repeated with `signoff sim` on the same 8
 cores while other work ran took about 190 s of CPU (system), 110 to 140 s
 (model, one corner), 89 s (sleep_clock), 77 s (the flow bench's own count),
 19 s (powerdown) and 19 s (a mismatch sample at slow_cold). Every bench keeps
