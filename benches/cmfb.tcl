@@ -29,19 +29,8 @@ if {[catch {
         error "ngspice failed on [file join $folder cmfb.sp]"
     }
 
-    set tian [read_table tian.dat]
-    foreach column {f vx1_re vx1_im ip1_re ip1_im vx2_re vx2_im ip2_re ip2_im} {
-        if {![dict exists $tian $column]} {
-            error "tian.dat has no column $column"
-        }
-    }
-    set gains [lmap a [dict get $tian vx1_re] b [dict get $tian vx1_im] \
-                    c [dict get $tian ip1_re] d [dict get $tian ip1_im] \
-                    e [dict get $tian vx2_re] f [dict get $tian vx2_im] \
-                    g [dict get $tian ip2_re] h [dict get $tian ip2_im] {
-        tian_loop_gain [list $a $b] [list $c $d] [list $e $f] [list $g $h]
-    }]
-    set figures [phase_margin [dict get $tian f] $gains]
+    lassign [tian_table_gains tian.dat] frequencies gains
+    set figures [phase_margin $frequencies $gains]
 
     set step [read_table cmstep.dat]
     if {![dict exists $step cm]} {

@@ -1,20 +1,13 @@
 # Readers for the flow's reports and the timing sessions' figures
 
 package require Tcl 8.6
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require ormflux::measure
 
 namespace eval ::ormflux::flow {
+    namespace import ::ormflux::measure::read_text
     namespace export drc_report_count route_log_violations \
         worst_slack read_figures
-}
-
-proc ::ormflux::flow::read_text {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Detailed router's DRC report: a "violation type:" line and its indented

@@ -8,13 +8,13 @@ namespace eval ::ormflux::measure {
         nonlinearity alternates split_pct worst_magnitude settled_pair \
         wake_figures mismatch_figures dark_error_pct fixture_dark_current reset_edges \
         bench_env print_figures tian_loop_gain phase_margin step_ringing \
-        open_load_gates read_text write_text
+        open_load_gates read_text write_text tian_table_gains
 }
 
-# Whole text files, for the command benches' decks and logs
-proc ::ormflux::measure::read_text {path} {
-    if {![file readable $path]} {
-        error "missing $path"
+# Whole text files; what names the file in the error when it is missing
+proc ::ormflux::measure::read_text {path {what ""}} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error [expr {$what eq "" ? "missing $path" : "no $what at $path"}]
     }
     set channel [open $path r]
     set text [read $channel]
@@ -326,6 +326,24 @@ proc ::ormflux::measure::tian_loop_gain {vx1 ip1 vx2 ip2} {
     }
     return [list [expr {-($nRe * $dRe + $nIm * $dIm) / $size}] \
         [expr {-($nIm * $dRe - $nRe * $dIm) / $size}]]
+}
+
+# Frequencies and loop gains of a table of Tian's two AC runs, as the cmfb
+# bench writes it (columns f, vx1, ip1, vx2 and ip2, each _re and _im)
+proc ::ormflux::measure::tian_table_gains {path} {
+    set table [read_table $path]
+    foreach column {f vx1_re vx1_im ip1_re ip1_im vx2_re vx2_im ip2_re ip2_im} {
+        if {![dict exists $table $column]} {
+            error "$path has no column $column"
+        }
+    }
+    set gains [lmap a [dict get $table vx1_re] b [dict get $table vx1_im] \
+                    c [dict get $table ip1_re] d [dict get $table ip1_im] \
+                    e [dict get $table vx2_re] f [dict get $table vx2_im] \
+                    g [dict get $table ip2_re] h [dict get $table ip2_im] {
+        tian_loop_gain [list $a $b] [list $c $d] [list $e $f] [list $g $h]
+    }]
+    return [list [dict get $table f] $gains]
 }
 
 # Phase margin of a loop gain given at rising frequencies as {re im} pairs.

@@ -236,12 +236,7 @@ proc ::ormflux::model::write_parameters {path parameters header} {
 }
 
 proc ::ormflux::model::read_parameters {path} {
-    if {![file readable $path]} {
-        error "no parameter file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "parameter file"]
     set parameters [dict create]
     set number 0
     foreach line [split $text \n] {

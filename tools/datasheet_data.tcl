@@ -183,19 +183,7 @@ proc ::ormflux::datasheet::bode {gains} {
 
 # Frequencies and loop gains of a cmfb run's table of Tian's probe
 proc ::ormflux::datasheet::loop_gain {path} {
-    set table [read_table $path]
-    foreach column {f vx1_re vx1_im ip1_re ip1_im vx2_re vx2_im ip2_re ip2_im} {
-        if {![dict exists $table $column]} {
-            error "$path has no column $column"
-        }
-    }
-    set gains [lmap a [dict get $table vx1_re] b [dict get $table vx1_im] \
-                    c [dict get $table ip1_re] d [dict get $table ip1_im] \
-                    e [dict get $table vx2_re] f [dict get $table vx2_im] \
-                    g [dict get $table ip2_re] h [dict get $table ip2_im] {
-        tian_loop_gain [list $a $b] [list $c $d] [list $e $f] [list $g $h]
-    }]
-    return [list [dict get $table f] $gains]
+    return [tian_table_gains $path]
 }
 
 proc ::ormflux::datasheet::write_table {path header rows} {

@@ -6,6 +6,8 @@
 # LIMITS is a configuration or limits file whose [[spec]] rows are read,
 # VALUES the run's spec/values.csv; the table goes to stdout.
 package require csv
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require ormflux::measure
 
 namespace eval ::ormflux::datasheet_table {}
 
@@ -47,12 +49,7 @@ proc ::ormflux::datasheet_table::spec_rows {path} {
 
 # Figures by row from values.csv: a list of {where value unit netlist}
 proc ::ormflux::datasheet_table::read_values {path} {
-    if {![file readable $path]} {
-        error "no values file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [::ormflux::measure::read_text $path "values file"]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with the header row,where,value,unit,netlist"
     }

@@ -1,19 +1,12 @@
 # Flowed gate-level netlist as a SPICE subcircuit of the kit's cells
 
 package require Tcl 8.6
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require ormflux::measure
 
 namespace eval ::ormflux::digital_spice {
+    namespace import ::ormflux::measure::read_text
     namespace export read_library read_netlist subcircuit node_name
-}
-
-proc ::ormflux::digital_spice::read_text {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Ports and device count of every subcircuit in a SPICE library
