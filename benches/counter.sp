@@ -3,13 +3,16 @@ ormflux control logic in d_cosim against exact counts at three pulse rates
 .include $ROOT/benches/fixtures.spice
 
 * Clock, reset and samples
-* CLK edge k rises through VDD/2 at 1 ns + k x 500 ns. SAMPLE rises at 1.2,
-* 270.2 and 540.2 us and is taken on edges 3, 541 and 1081. EN rises one edge
-* later, the window opens 12 edges after that (edges 16, 554 and 1094, at
-* 8.001, 277.001 and 547.001 us), and done rises two edges after the window.
+* CLK edge k rises through VDD/2 at 1 ns + k x 500 ns, and edge 3 is the first
+* out of reset. The logic's copy of sample resets high, so SAMPLE is low on
+* that edge. It rises at 1.7, 270.2 and 540.2 us and is taken on edges 4, 541
+* and 1081. EN rises one edge later, the window opens 12 edges after that
+* (edges 17, 554 and 1094, at 8.501, 277.001 and 547.001 us), and done rises
+* two edges after the window.
 xclock clk_in 0 ormflux_clock vhigh={vdd} period=500n td=0
 xreset rst_n_in 0 ormflux_step v1={vdd} td=100n
-Vsample sample_src 0 pwl(0 0 1.2u 0 1.202u {vdd} 2.2u {vdd} 2.202u 0
+xpwr_ok pwr_ok_in 0 ormflux_step v0={vdd} v1={vdd}
+Vsample sample_src 0 pwl(0 0 1.7u 0 1.702u {vdd} 2.7u {vdd} 2.702u 0
 + 270.2u 0 270.202u {vdd} 271.2u {vdd} 271.202u 0
 + 540.2u 0 540.202u {vdd} 541.2u {vdd} 541.202u 0)
 Rsample sample_src sample_in 1k
@@ -22,23 +25,23 @@ xwindow1 window1_in 0 ormflux_step v0=0 v1={vdd} td=535.5u
 xwindow0 window0_in 0 ormflux_step v0={vdd} v1=0 td=535.5u
 
 * Pulse train
-* It rises every 3 us from 0.251 us, and 85 of those edges fall inside the
+* It rises every 3 us from 0.751 us, and 85 of those edges fall inside the
 * first window. The control section then changes it to 40 ns pulses every
 * 250 ns from 270.126 us, 1024 of them in the second window, and to 40 ns
 * pulses every 125 ns from 538.0635 us, 4096 of them in the third, which
 * must read 4095 and would read 0 if the count folded. Every edge is 62 ns
 * or more from a CLK edge. The Icarus shim allows one d_cosim instance in a
 * run, so every rate goes through one instance in turn.
-xpulse pulse_in 0 ormflux_clock vhigh={vdd} period=3u td=0.25u
+xpulse pulse_in 0 ormflux_clock vhigh={vdd} period=3u td=0.75u
 
 * Control logic
 * Bridge delays stand for a standard-cell input buffer and the flops'
 * clock-to-output time.
-abridge_in [clk_in rst_n_in sample_in range_in window1_in window0_in pulse_in]
-+ [clk rst_n sample range_select window1 window0 pulse] digital_in
+abridge_in [clk_in rst_n_in pwr_ok_in sample_in range_in window1_in window0_in pulse_in]
++ [clk rst_n pwr_ok sample range_select window1 window0 pulse] digital_in
 .model digital_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-adigital [clk rst_n sample range_select window1 window0 pulse]
+adigital [clk rst_n pwr_ok sample range_select window1 window0 pulse]
 + [en range busy done c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] digital_rtl
 .model digital_rtl d_cosim simulation="ivlng" delay=0.5n
 + sim_args=["$ROOT/build/cosim/ormflux_digital_cosim.vvp"]
@@ -100,7 +103,7 @@ let range3 = v(range_out)[last] gt 0.5
 * full expected count as error.
 compose expected values 85 1024 4095
 compose ranges values 0 1 0
-compose before values 1.8e-6 270.8e-6 540.8e-6
+compose before values 2.3e-6 270.8e-6 540.8e-6
 compose inside values 100e-6 400e-6 800e-6
 compose counts values $&count1 $&count2 $&count3
 compose after values $&after1 $&after2 $&after3

@@ -57,19 +57,23 @@ if {[catch {
         unset -nocomplain env($name)
     }
 
-    # Flow on one core
+    set results $work/results/ihp-sg13g2/$design/base
+    set reports $work/reports/ihp-sg13g2/$design/base
+    set logs $work/logs/ihp-sg13g2/$design/base
+
+    # Flow on one core. finish leaves out the CDL netlist of the kit's
+    # cells, which its own rule then writes from the final design.
     file delete -force $work
     file mkdir $work
     set cpu_start [children_cpu_seconds]
     run_logged $work/flow.log make -C $work -f $flow_home/Makefile \
         DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work \
         DESIGN_NAME=$design VERILOG_FILES=$verilog_files SDC_FILE=$constraints \
-        NUM_CORES=1 finish
+        NUM_CORES=1 finish $results/6_final.cdl
     set cpu [expr {[children_cpu_seconds] - $cpu_start}]
-
-    set results $work/results/ihp-sg13g2/$design/base
-    set reports $work/reports/ihp-sg13g2/$design/base
-    set logs $work/logs/ihp-sg13g2/$design/base
+    if {![file readable $results/6_final.cdl]} {
+        error "the flow wrote no $results/6_final.cdl"
+    }
 
     # The router's report and its last log line must agree
     set drc [drc_report_count $reports/5_route_drc.rpt]

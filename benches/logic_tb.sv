@@ -21,6 +21,9 @@ module logic_tb;
     localparam real GAIN_MIN = 0.8;
     localparam real GAIN_MAX = 1.2;
 
+    // pwr_ok rises this long after the supply returns
+    localparam realtime POWER_GOOD_DELAY = 2000.0;
+
     // Simulated time after which the run ends as a failure
     localparam realtime TIME_LIMIT = 50.0e6;
 
@@ -29,6 +32,7 @@ module logic_tb;
     logic        clk = 1'b0;
     logic        clk_running = 1'b0;
     logic        rst_n;
+    logic        pwr_ok = 1'b1;
     logic        sample = 1'b0;
     logic        range_select = 1'b0;
     logic [1:0]  window_select = 2'd0;
@@ -43,15 +47,23 @@ module logic_tb;
     logic        s;
 
     ormflux_digital dut (
-        .clk, .rst_n, .sample, .range_select, .window_select, .pulse,
+        .clk, .rst_n, .pwr_ok, .sample, .range_select, .window_select, .pulse,
         .en, .range, .count, .done, .busy
     );
 
+    // ormflux_power clamps EN and RANGE to 0 while pwr_ok is low
+    logic en_clamped;
+    logic range_clamped;
+
+    assign en_clamped = pwr_ok ? en : 1'b0;
+    assign range_clamped = pwr_ok ? range : 1'b0;
+
     ormflux_model channel (
-        .photocurrent, .en, .range, .pulse, .s
+        .photocurrent, .en (en_clamped), .range (range_clamped), .pulse, .s
     );
 
     int wake_cycles;
+    int en_before_power;
 
     initial wake_cycles = dut.control.WAKE_CYCLES;
 
@@ -94,13 +106,61 @@ module logic_tb;
         return $sformatf("en=%b range=%b busy=%b done=%b count=%0d", en, range, busy, done, count);
     endfunction
 
-    // Unknown outputs
+    // Supply
+    //
+    // RTL has no supply, so while VDDL is off the testbench forces every flop
+    // of the logic, and the gate that joins rst_n and pwr_ok, to unknown.
+    // Releasing them is the supply's return. The gate then resolves to 0
+    // under pwr_ok low, and that fall clears the flops as the level of the
+    // reset does in the circuit. The clock gate's latch takes the unknown
+    // from its enable.
+    logic supply_on = 1'b1;
+    logic powered_up = 1'b0;
+
+    task automatic supply_off;
+        supply_on = 1'b0;
+        force dut.reset_in_n = 1'bx;
+        force dut.reset_sync = 'x;
+        force dut.control.sample_previous = 1'bx;
+        force dut.control.busy = 1'bx;
+        force dut.control.en = 1'bx;
+        force dut.control.range = 1'bx;
+        force dut.control.enable = 1'bx;
+        force dut.control.cycle = 'x;
+        force dut.counter.pulse_gray = 'x;
+        force dut.counter.sync_first = 'x;
+        force dut.counter.sync_second = 'x;
+        force dut.counter.count = 'x;
+        force dut.counter.done = 1'bx;
+    endtask
+
+    task automatic supply_return;
+        release dut.control.sample_previous;
+        release dut.control.busy;
+        release dut.control.en;
+        release dut.control.range;
+        release dut.control.enable;
+        release dut.control.cycle;
+        release dut.counter.pulse_gray;
+        release dut.counter.sync_first;
+        release dut.counter.sync_second;
+        release dut.counter.count;
+        release dut.counter.done;
+        release dut.reset_sync;
+        release dut.reset_in_n;
+    endtask
+
+    // Unknown outputs, while the supply is on
     logic watch = 1'b0;
     int   unknown_events = 0;
+    int   power_up_unknowns = 0;
 
     always @(en, range, busy, done, count, posedge clk)
-        if (watch && any_unknown(outputs()))
+        if (watch && supply_on && any_unknown(outputs())) begin
             unknown_events++;
+            if (powered_up)
+                power_up_unknowns++;
+        end
 
     // Output changes between falling clk edges
     //
@@ -115,7 +175,7 @@ module logic_tb;
     int          count_strays = 0;
     int          done_strays = 0;
 
-    always @(negedge rst_n) reset_seen = 1'b1;
+    always @(negedge rst_n, negedge pwr_ok) reset_seen = 1'b1;
 
     always @(negedge clk) begin
         if (watch && !reset_seen && !any_unknown(previous)) begin
@@ -131,7 +191,7 @@ module logic_tb;
                 count_strays++;
         end
         previous = outputs();
-        reset_seen = (rst_n !== 1'b1);
+        reset_seen = (rst_n !== 1'b1 || pwr_ok !== 1'b1);
     end
 
     // EN edges
@@ -300,6 +360,33 @@ module logic_tb;
         #1 rst_n = 1'b1;
     endtask
 
+    // Power cycle. PWR falls at any time, and pwr_ok with it, which must
+    // clear every output at once. The supply is off for the given time,
+    // then returns with pwr_ok still low, and pwr_ok rises after
+    // POWER_GOOD_DELAY. The clock runs through it if it was running.
+    task automatic power_cycle(input string label, input realtime off_time);
+        pwr_ok = 1'b0;
+        #1 check({label, ": every output cleared at once as pwr_ok falls"},
+                 outputs() === 16'd0, show());
+        supply_off();
+        #(off_time);
+        supply_return();
+        #1 check({label, ": outputs at zero as the supply returns"},
+                 outputs() === 16'd0, show());
+        supply_on = 1'b1;
+        powered_up = 1'b1;
+        #(POWER_GOOD_DELAY) pwr_ok = 1'b1;
+    endtask
+
+    // The host's wait after pwr_ok: the synchronizer releases on the second
+    // clk edge and the control takes sample from the third, so sample may
+    // rise after that edge. Returns 1 ns after the third edge.
+    task automatic wait_power_good;
+        clk_running = 1'b1;
+        repeat (3) @(posedge clk);
+        #1;
+    endtask
+
     initial begin
         #(TIME_LIMIT);
         $fatal(1, "logic_tb: time-out at %0t", $realtime);
@@ -355,7 +442,7 @@ module logic_tb;
         #1 sample = 1'b0;
         repeat (wake_cycles + 1 + 300) @(posedge clk);
         reset("reset in a window", 3);
-        repeat (2) @(posedge clk);
+        repeat (3) @(posedge clk);
         #1 run_sample("after reset in a window low 30 nA 512", 1'b0, 2'd1, 30e-9, IN_RANGE);
 
         // A sample held high runs once
@@ -364,11 +451,57 @@ module logic_tb;
         #1 check("held sample runs once", busy === 1'b0 && en === 1'b0 && done === 1'b1, show());
         sample = 1'b0;
         repeat (2) @(posedge clk);
+        #1;
+
+        // Power cycle with rst_n high and the clock stopped, from a held result
+        stop_clock();
+        power_cycle("power cycle in sleep", 20000.0);
+        check("power cycle in sleep: rst_n high, outputs at zero as pwr_ok rises",
+              outputs() === 16'd0 && rst_n === 1'b1, show());
+        wait_power_good();
+        check("power cycle in sleep: idle after power-up", outputs() === 16'd0, show());
+        run_sample("after power cycle in sleep low 50 nA 512", 1'b0, 2'd1, 50e-9, IN_RANGE);
+
+        // Power cycle with sample left high from the last sample and the
+        // clock running: nothing starts until sample has been low
+        run_sample("held high 200 nA 256", 1'b1, 2'd0, 200e-9, IN_RANGE, 1'b0, 1'b1);
+        power_cycle("power cycle with sample high", 10000.0);
+        wait_power_good();
+        check("power cycle with sample high: idle after power-up",
+              {en, busy, done, count} === 15'd0 && sample === 1'b1, show());
+        en_before_power = en_toggles;
+        repeat (20) @(posedge clk);
+        #1 check("power cycle with sample high: no sample starts",
+                 {en, busy, done, count} === 15'd0 && en_toggles == en_before_power, show());
+        sample = 1'b0;
+        @(posedge clk);
+        #1 run_sample("after sample low again high 200 nA 256", 1'b1, 2'd0, 200e-9, IN_RANGE);
+
+        // PWR falling in a window, with the clock running
+        sample = 1'b1;
+        range_select = 1'b0;
+        window_select = 2'd1;
+        photocurrent = 20e-9;
+        @(posedge clk);
+        #1 sample = 1'b0;
+        repeat (wake_cycles + 1 + 200) @(posedge clk);
+        #1 check("window open before PWR falls",
+                 en === 1'b1 && busy === 1'b1 && done === 1'b0 && count > 0, show());
+        #100 pulse_edges.delete();
+        power_cycle("PWR falling in a window", 10000.0);
+        check("PWR falling in a window: no pulse while off", pulse_edges.size() == 0,
+              $sformatf("%0d pulses", pulse_edges.size()));
+        wait_power_good();
+        check("PWR falling in a window: idle after power-up", outputs() === 16'd0, show());
+        run_sample("after PWR falling in a window low 30 nA 512", 1'b0, 2'd1, 30e-9, IN_RANGE);
+
         #1 sleep("end", 5000.0);
 
         // Whole run
         check("outputs never unknown after reset", unknown_events == 0,
               $sformatf("%0d events", unknown_events));
+        check("outputs never unknown after a power-up", power_up_unknowns == 0,
+              $sformatf("%0d events", power_up_unknowns));
         check("EN changes only while busy", en_strays == 0,
               $sformatf("%0d strays", en_strays));
         check("RANGE changes only while EN and busy are low", range_strays == 0,

@@ -24,7 +24,7 @@ set_clock_groups -asynchronous -group clk -group pulse
 
 # Drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports rst_n]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {rst_n pwr_ok}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $host_inputs
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports pulse]
 set_load 0.01 $host_outputs
@@ -40,11 +40,12 @@ set_output_delay -clock clk -min 0 $host_outputs
 set_output_delay -clock clk -max 100 $channel_outputs
 set_output_delay -clock clk -min 0 $channel_outputs
 
-# rst_n asserts at any time and the reset synchronizer takes its release
-# into clk, so no path from the pin is timed. It still has the delay that
-# check_setup asks of every input, and the synchronized reset is timed.
-set_input_delay -clock clk 0 [get_ports rst_n]
-set_false_path -from [get_ports rst_n]
+# rst_n and pwr_ok assert at any time and the reset synchronizer takes
+# their release into clk, so no path from either pin is timed. They still
+# have the delay that check_setup asks of every input, and the synchronized
+# reset is timed.
+set_input_delay -clock clk 0 [get_ports {rst_n pwr_ok}]
+set_false_path -from [get_ports {rst_n pwr_ok}]
 
 # 5% on every cell and net delay
 set_timing_derate -early 0.95

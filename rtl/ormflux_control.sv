@@ -6,7 +6,8 @@
 // one-cycle start and releases the counter's Gray counter. Two cycles after
 // the window's last edge, stop raises the counter's done and EN falls. The
 // counter's clock gate is open from the cycle before start to the cycle
-// after done.
+// after done. The copy of sample resets high, so a sample line left high
+// through a reset or a power cycle starts nothing until it has been low.
 
 module ormflux_control #(
     // READY comes 1 to 1.4 us after EN at slow_cold, and the first period at
@@ -51,7 +52,7 @@ module ormflux_control #(
     // Sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample_previous <= 1'b0;
+            sample_previous <= 1'b1;
             busy            <= 1'b0;
             en              <= 1'b0;
             range           <= 1'b0;

@@ -2,11 +2,14 @@
 // counter's clock gate.
 //
 // sample, range_select and window_select come from the host's logic on clk.
-// window_select must hold while busy. pulse is asynchronous.
+// window_select must hold while busy. pulse is asynchronous. rst_n from the
+// host and pwr_ok from the supply switch both reset the logic, so a power-up
+// always starts from reset.
 
 module ormflux_digital (
     input  logic        clk,            // 2 MHz window clock
     input  logic        rst_n,          // asynchronous reset, released synchronously
+    input  logic        pwr_ok,         // supply good; low resets like rst_n
     input  logic        sample,         // a rising edge starts one sample
     input  logic        range_select,   // range for the next sample
     input  logic [1:0]  window_select,  // 256, 512, 1024 or 2048 CLK cycles
@@ -19,11 +22,19 @@ module ormflux_digital (
 );
 
     // Reset release
+    //
+    // rst_n and pwr_ok are ANDed ahead of the synchronizer, so either one
+    // asserts the reset at once and the later release is taken on clk. The
+    // gate can glitch only while one input rises as the other falls, and
+    // that ends in reset anyway.
+    wire        reset_in_n;
     logic [1:0] reset_sync;
     logic       reset_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    assign reset_in_n = rst_n & pwr_ok;
+
+    always_ff @(posedge clk or negedge reset_in_n) begin
+        if (!reset_in_n)
             reset_sync <= '0;
         else
             reset_sync <= {reset_sync[0], 1'b1};

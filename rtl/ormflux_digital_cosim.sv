@@ -4,17 +4,18 @@
 
 // The Icarus shim binds the nodes of a d_cosim instance to these vectors
 // most significant bit first, so the node lists read
-// [clk rst_n sample range_select window_select1 window_select0 pulse] and
-// [en range busy done count11 ... count0], from the highest bit below to
+// [clk rst_n pwr_ok sample range_select window_select1 window_select0 pulse]
+// and [en range busy done count11 ... count0], from the highest bit below to
 // the lowest.
 module ormflux_digital_cosim (
-    input  wire [6:0]  din,
+    input  wire [7:0]  din,
     output wire [15:0] dout
 );
 
     ormflux_digital digital (
-        .clk           (din[6]),
-        .rst_n         (din[5]),
+        .clk           (din[7]),
+        .rst_n         (din[6]),
+        .pwr_ok        (din[5]),
         .sample        (din[4]),
         .range_select  (din[3]),
         .window_select (din[2:1]),
