@@ -6,7 +6,10 @@ Vdd VDD 0 {vdd}
 Vdd0 VDD0 0 {vdd}
 Vdd1 VDD1 0 {vdd}
 Xref VREF 0 ormflux_vref
-Xen EN 0 ormflux_step v0=0 v1={vdd} td=10n
+* EN is high from the operating point on. With EN low, the powered-down
+* comparator's tails, loads and CMFB nodes are held by leakage alone (under
+* 1 pS at slow_cold), and ngspice's operating point falls back to a transient.
+Xen EN 0 ormflux_step v0={vdd} v1={vdd} td=10n
 Xrst RST_B 0 ormflux_step v0=0 v1={vdd} td=50n
 Xlow SLOW 0 ormflux_step v0=0 v1=0 td=1n
 Xhigh SHIGH 0 ormflux_step v0={vdd} v1={vdd} td=1n
@@ -51,7 +54,7 @@ let m_idd = 1
 let vgap = v(VIN0) - v(VREF)
 let vds = min(v(xdut0.pa), v(xdut0.pb)) - v(xdut0.tail)
 meas tran m_cross when vgap=0 fall=1
-* OUT blips high while EN rises, so the trip is searched after 1 us
+* the trip is searched after 1 us, once the reset has been released
 meas tran m_trip when v(OUT0)=$&half rise=1 td=1u
 meas tran m_low find v(OUT0) at=$&t_low
 meas tran m_high find v(OUT0) at=$&t_high

@@ -10,7 +10,7 @@ set devices {
     MCLAMP nmos NBIAS     EN_B      VSS    0.3  0.13  1
     MTAIL  nmos TAIL      NBIAS     VSSA   10   2     10
     MCTAIL nmos CTAIL     NBIAS     VSSA   4    2     4
-    MRTAIL nmos RTAIL     NBIAS     VSSA   2    2     2
+    MRTAIL nmos RTAIL     NBIAS     VSSA   3    2     3
     MSW1   pmos IN1       S         VIN    0.3  0.5   1
     MSW2   pmos IN2       S         VREF   0.3  0.5   1
     MSW3   pmos IN2       S_B       VIN    0.3  0.5   1
@@ -30,10 +30,10 @@ set devices {
     MIS4   pmos RB        S_B       PA     0.3  0.13  1
     MRA    nmos DA        RA        RTAIL  4    1     2
     MRB    nmos DB        RB        RTAIL  4    1     2
-    MDA    pmos DA        DA        VDD    2    2     1
-    MDB    pmos DB        DB        VDD    2    2     1
-    MXA    pmos DA        DB        VDD    1.4  2     1
-    MXB    pmos DB        DA        VDD    1.4  2     1
+    MDA    pmos DA        DA        VDD    1    1     1
+    MDB    pmos DB        DB        VDD    1    1     1
+    MXA    pmos DA        DB        VDD    0.5  1     1
+    MXB    pmos DB        DA        VDD    0.5  1     1
     MLRA   pmos NM        DA        VDD    1    1     1
     MLRN   nmos NM        NM        VSSA   0.5  1     1
     MLRM   nmos LX        NM        VSSA   0.5  1     1

@@ -56,12 +56,12 @@ C {lab_pin.sym} 1580 30 0 0 {name=l26 lab=VSSA}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 lab=NBIAS}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
 T {CMFB tail, 4 units} 1600 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MRTAIL l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MRTAIL l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=RTAIL}
 C {lab_pin.sym} 1840 30 0 0 {name=l30 lab=VSSA}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=NBIAS}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=VSS}
-T {regenerative tail, 2 units} 1860 -60 0 0 0.2 0.2 {}
+T {regenerative tail, 3 units: recovers within the reset} 1860 -60 0 0 0.2 0.2 {}
 T {Input swap} 0 210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MSW1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=VIN}
@@ -185,24 +185,24 @@ C {lab_pin.sym} 280 1470 0 0 {name=l113 lab=DB}
 C {lab_pin.sym} 280 1530 0 0 {name=l114 lab=RTAIL}
 C {lab_pin.sym} 240 1500 0 0 {name=l115 lab=RB}
 C {lab_pin.sym} 280 1500 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1500 0 0 {name=MDA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1500 0 0 {name=MDA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1470 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 540 1530 0 0 {name=l118 lab=DA}
 C {lab_pin.sym} 500 1500 0 0 {name=l119 lab=DA}
 C {lab_pin.sym} 540 1500 0 0 {name=l120 lab=VDD}
-T {diode loads, 4 um2 for matching} 560 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1500 0 0 {name=MDB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode loads 1/1 um: a quarter of the gate, fast recovery} 560 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1500 0 0 {name=MDB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1470 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 800 1530 0 0 {name=l122 lab=DB}
 C {lab_pin.sym} 760 1500 0 0 {name=l123 lab=DB}
 C {lab_pin.sym} 800 1500 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1500 0 0 {name=MXA l=2u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1500 0 0 {name=MXA l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1470 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 1060 1530 0 0 {name=l126 lab=DA}
 C {lab_pin.sym} 1020 1500 0 0 {name=l127 lab=DB}
 C {lab_pin.sym} 1060 1500 0 0 {name=l128 lab=VDD}
-T {cross pair, 0.7 of the diodes} 1080 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1500 0 0 {name=MXB l=2u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross pair, 0.5 of the diodes: less to undo after the swap} 1080 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1500 0 0 {name=MXB l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1470 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 1320 1530 0 0 {name=l130 lab=DB}
 C {lab_pin.sym} 1280 1500 0 0 {name=l131 lab=DA}
