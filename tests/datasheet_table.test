@@ -37,4 +37,22 @@ test spec-rows-1 {rows of a limits file with their limits} -body {
     list [dict get $gain min] [dict get $gain max]
 } -result {0.8 1.2}
 
+test label-1 {a channel figure with the comparator extracted} -body {
+    list [::ormflux::datasheet_table::netlist_label schematic {ormflux_comparator}] \
+        [::ormflux::datasheet_table::netlist_label schematic {ormflux_comparator ormflux_delay}] \
+        [::ormflux::datasheet_table::netlist_label schematic {}]
+} -result {{schematic, comparator extracted} {schematic, comparator, delay extracted} schematic}
+
+test label-2 {configured netlists read as extracted, and need a drawn cell} -body {
+    list [::ormflux::datasheet_table::netlist_label configured {ormflux_comparator}] \
+        [catch {::ormflux::datasheet_table::netlist_label configured {}}]
+} -result {extracted 1}
+
+test main-1 {the table names the drawn cell beside a schematic figure} -body {
+    set limits [file join [file dirname $cases] .. signoff ormflux.limits.toml]
+    set output [exec tclsh [file join [file dirname $cases] .. tools datasheet_table.tcl] test-run ormflux_comparator \
+        $limits [file join $cases datasheet_values.csv]]
+    regexp -line {typical; schematic, comparator extracted$} $output
+} -result 1
+
 cleanupTests
