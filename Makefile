@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ormflux_integrator ormflux_comparator ormflux_delay ormflux_bias ormflux_toggle
+CELLS := ormflux_integrator ormflux_comparator ormflux_delay ormflux_bias ormflux_toggle ormflux_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/ormflux.toml
 
@@ -110,11 +110,18 @@ build/cosim/ormflux_digital_cosim.vvp: rtl/ormflux_digital_cosim.sv $(DIGITAL_RT
 
 # Flow
 # The stock OpenROAD flow on ormflux_digital as the flow bench runs it, and
-# its final netlist as the kit's transistors, outside all and CI
+# its final netlist as the kit's transistors for the benches that hold the
+# logic
 FLOW_WORK := build/flow
-FLOW_NETLIST := $(FLOW_WORK)/results/ihp-sg13g2/ormflux_digital/base/6_final.v
+FLOW_CDL := $(FLOW_WORK)/results/ihp-sg13g2/ormflux_digital/base/6_final.cdl
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-DIGITAL_PORTS := clk rst_n sample range_select window_select pulse en range count done busy
+
+# Port order of ormflux_digital for the benches, which instantiate it by
+# position. It is the RTL's declaration order, with each bus most
+# significant bit first.
+DIGITAL_PORTS := clk rst_n pwr_ok sample range_select window_select_1 window_select_0 pulse \
+  en range count_11 count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 \
+  count_2 count_1 count_0 done busy
 
 .PHONY: flow digital-spice
 flow:
@@ -127,8 +134,32 @@ $(FLOW_WORK)/figures.txt: rtl/ormflux_counter.sv rtl/ormflux_control.sv rtl/ormf
 
 digital-spice: $(FLOW_WORK)/ormflux_digital.spice
 
-$(FLOW_WORK)/ormflux_digital.spice: $(FLOW_WORK)/figures.txt tools/digital_spice.tcl
-	tclsh tools/digital_spice.tcl $(FLOW_NETLIST) $(STDCELL_SPICE) $@ $(DIGITAL_PORTS)
+# The flow's CDL of the kit's cells, read by ngspice as it is. write_cdl
+# orders the ports by name, so the CDL's subcircuit is renamed
+# ormflux_digital_flowed and a wrapper puts its ports in DIGITAL_PORTS order.
+# The wrapper joins them by name (count[11] is count_11), and any port that
+# is missing on either side fails.
+$(FLOW_WORK)/ormflux_digital.spice: $(FLOW_WORK)/figures.txt
+	@set -eo pipefail; \
+	cdl_ports=$$(awk '/^\.SUBCKT ormflux_digital /{ on = 1; for (i = 3; i <= NF; i++) print $$i; next } \
+	  on && /^\+/ { sub(/^\+/, ""); for (i = 1; i <= NF; i++) print $$i; next } { on = 0 }' $(FLOW_CDL)); \
+	nodes=$$(echo $$cdl_ports | sed 's/\[\([0-9]*\)\]/_\1/g'); \
+	if [ "$$(echo $$nodes | tr ' ' '\n' | sort)" != "$$(echo $(DIGITAL_PORTS) VDD VSS | tr ' ' '\n' | sort)" ]; then \
+	  echo "digital-spice: the ports of ormflux_digital in $(FLOW_CDL) ($$nodes) are not DIGITAL_PORTS VDD VSS"; exit 1; \
+	fi; \
+	{ echo "* ormflux_digital from the stock flow's $(notdir $(FLOW_CDL)), in the kit's cells"; \
+	  echo ".include $(STDCELL_SPICE)"; echo; \
+	  sed -e 's/^\.SUBCKT ormflux_digital /.SUBCKT ormflux_digital_flowed /' \
+	    -e 's/^\.ENDS ormflux_digital$$/.ENDS ormflux_digital_flowed/' $(FLOW_CDL); echo; \
+	  echo "* Ports in the order of DIGITAL_PORTS"; \
+	  echo ".subckt ormflux_digital $(DIGITAL_PORTS) VDD VSS" | fold -s -w 76 | sed '2,$$s/^/+ /'; \
+	  echo "Xflowed $$nodes ormflux_digital_flowed" | fold -s -w 76 | sed '2,$$s/^/+ /'; \
+	  echo ".ends ormflux_digital"; } > $@.part; \
+	if [ "$$(grep -c '^\.SUBCKT ormflux_digital_flowed \|^\.ENDS ormflux_digital_flowed$$' $@.part)" != 2 ]; then \
+	  echo "digital-spice: no single subcircuit ormflux_digital in $(FLOW_CDL)"; rm -f $@.part; exit 1; \
+	fi; \
+	mv $@.part $@
+	@echo "digital-spice: $@ from $(FLOW_CDL)"
 
 # Datasheet
 # Plots of the recorded runs and the model's record, outside all and CI. They
@@ -140,6 +171,8 @@ DATASHEET_COMPARATOR_RUNS ?= build/signoff/ormflux_comparator
 MODEL_RECORD ?= build/model-record
 DATASHEET_RUN ?= the signoff runs in $(DATASHEET_RUNS) and $(DATASHEET_COMPARATOR_RUNS)
 DATASHEET_WORK := build/datasheet
+# cells that the channel's benches simulate extracted
+DRAWN_CELLS := ormflux_comparator
 DATASHEET_PLOTS := transfer_low transfer_high nonlinearity mismatch_sample wake cmfb_loop
 
 .PHONY: datasheet
@@ -154,7 +187,7 @@ datasheet:
 	done
 	for plot in $(DATASHEET_PLOTS); do cp $(DATASHEET_WORK)/$$plot.png doc/$$plot.png || exit 1; done
 	cp $(DATASHEET_WORK)/captions.txt doc/plots/captions.txt
-	tclsh tools/datasheet_table.tcl "$(DATASHEET_RUN)" \
+	tclsh tools/datasheet_table.tcl "$(DATASHEET_RUN)" "$(DRAWN_CELLS)" \
 	  signoff/ormflux.limits.toml $(DATASHEET_RUNS)/spec/values.csv \
 	  signoff/ormflux.toml $(DATASHEET_RUNS)/spec/values.csv \
 	  signoff/ormflux_comparator.limits.toml $(DATASHEET_COMPARATOR_RUNS)/spec/values.csv \
@@ -162,19 +195,19 @@ datasheet:
 	cp $(DATASHEET_WORK)/datasheet_table.rst doc/datasheet_table.rst
 
 # Model record
-# The model bench at each corner, then the model over the full transfer in
-# both ranges and the energy per sample, outside CI. The record goes to
-# doc/model_record.rst with the commit that made it.
+# The model, power and supply benches at each corner, then the model over the
+# full transfer in both ranges and the energy per sample, outside CI. The
+# record goes to doc/model_record.rst with the commit that made it.
 MODEL_CORNERS := typical slow_cold fast_hot
 
 .PHONY: model-record
 model-record: all
 	rm -rf $(MODEL_RECORD)
 	for corner in $(MODEL_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RECORD)/runs/$$corner > $(MODEL_RECORD).$$corner.log 2>&1 & \
+	  signoff sim $(CONFIG) model power supply --corner $$corner --out $(MODEL_RECORD)/runs/$$corner > $(MODEL_RECORD).$$corner.log 2>&1 & \
 	done; wait
-	tclsh tools/model_record.tcl $(MODEL_RECORD) "the model bench's runs at commit $$(git describe --always --dirty)" \
-	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_RECORD)/runs/$(corner)/spec/model/$(corner)/model.par) \
+	tclsh tools/model_record.tcl $(MODEL_RECORD) "the model, power and supply benches' runs at commit $$(git describe --always --dirty)" \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_RECORD)/runs/$(corner)) \
 	  > doc/model_record.rst
 
 # Parameters of the model at typical for the logic bench, from the model

@@ -22,6 +22,12 @@ Vsrc src VSS pwl(0 {v0} {td} {v0} {td + tedge} {v1})
 Rsrc src OUT 1k
 .ends ormflux_step
 
+* Digital pulse: v0 to v1 at td and back after width, 2 ns edges, from 1 kOhm
+.subckt ormflux_pulse OUT VSS v0=0 v1=1.2 td=1n width=1u tedge=2n
+Vsrc src VSS pwl(0 {v0} {td} {v0} {td + tedge} {v1} {td + tedge + width} {v1} {td + 2 * tedge + width} {v0})
+Rsrc src OUT 1k
+.ends ormflux_pulse
+
 * Clock: 50% duty, 2 ns edges, from 1 kOhm
 .subckt ormflux_clock OUT VSS vhigh=1.2 period=500n td=0 tedge=2n
 Vsrc src VSS pulse(0 {vhigh} {td} {tedge} {tedge} {period/2 - tedge} {period})

@@ -7,34 +7,6 @@ package require ormflux::model
 namespace import ::ormflux::measure::*
 namespace import ::ormflux::model::*
 
-# A bench deck with the corner's header and netlist, $ROOT filled in and
-# .param lines replaced; ngspice's output goes to NAME.log
-proc run_deck {name {parameters {}}} {
-    global root
-    set lines [split [read_text [file join $root benches $name.sp]] \n]
-    set deck [list [lindex $lines 0] ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-    foreach line [lrange $lines 1 end] {
-        set line [string map [list {$ROOT} $root] $line]
-        dict for {parameter value} $parameters {
-            if {[regexp "^\\.param $parameter=" $line]} {
-                set line ".param $parameter=$value"
-            }
-        }
-        lappend deck $line
-    }
-    write_text $name.sp [join $deck \n]
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1}]} {
-        error "ngspice failed on [file join [pwd] $name.sp]"
-    }
-    set log [read_text $name.log]
-    foreach line [split $log \n] {
-        if {[regexp {^(Error|ERROR)[: ]|[Tt]imestep too small} $line]} {
-            error "$name.sp: $line"
-        }
-    }
-    return $log
-}
-
 # Model in Icarus at one photocurrent, with the transistor run's times
 proc run_model {parameterFile current range stop edgesFile} {
     set command [list vvp -n model.vvp +model_parameters=$parameterFile \
@@ -59,7 +31,7 @@ if {[catch {
     set gap 0.30
 
     # The channel: parameters at the blocks' ports in runs 0 to 4, checks in 5 to 7
-    run_deck model_channel
+    run_deck $root model_channel
     set runs [dict create]
     foreach index {0 1 2 3 4} {
         dict set runs $index [channel_figures [read_table channel_$index.dat] $vdd 0]
@@ -69,7 +41,7 @@ if {[catch {
     }
 
     # Leakage into PD over the ramp, both states of S, with the fixture's dark current
-    set leakage [deck_figures [run_deck model_leakage]]
+    set leakage [deck_figures [run_deck $root model_leakage]]
     set dark [fixture_dark_current [dict get $run temp]]
     foreach range {l h} {
         set values {}
@@ -83,12 +55,13 @@ if {[catch {
         dict set leak $range [expr {[ramp_average $values] + $dark}]
     }
 
-    # Sleep current: the analog blocks settled in a transient, the logic at
-    # its operating point. The active current is the channel's at 20 nA less
+    # Sleep current of the whole IP: the analog blocks settled in a
+    # transient, the supply switch with the off logic behind it at its
+    # operating point. The active current is the channel's at 20 nA less
     # the photocurrent.
-    set sleep [deck_figures [run_deck model_sleep]]
+    set sleep [deck_figures [run_deck $root model_sleep]]
     require_figures $sleep analog_na model_sleep
-    set logicSleep [deck_figures [run_deck model_logic_sleep]]
+    set logicSleep [deck_figures [run_deck $root model_logic_sleep]]
     require_figures $logicSleep logic_na model_logic_sleep
 
     # Parameters

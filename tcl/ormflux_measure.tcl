@@ -8,7 +8,7 @@ namespace eval ::ormflux::measure {
         nonlinearity alternates split_pct worst_magnitude settled_pair \
         wake_figures mismatch_figures dark_error_pct fixture_dark_current reset_edges \
         bench_env print_figures tian_loop_gain phase_margin step_ringing \
-        open_load_gates read_text write_text tian_table_gains
+        open_load_gates read_text write_text tian_table_gains run_deck deck_text
 }
 
 # Whole text files; what names the file in the error when it is missing
@@ -285,6 +285,49 @@ proc ::ormflux::measure::bench_env {} {
     }
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
     return [dict create dir $folder vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP)]
+}
+
+# A bench deck of ROOT/benches for a command bench: the corner's header and
+# netlist from signoff, $ROOT filled in and the named .param lines set
+proc ::ormflux::measure::deck_text {root name header netlist {parameters {}}} {
+    set lines [split [read_text [file join $root benches $name.sp] "bench deck"] \n]
+    set deck [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    set unset [dict keys $parameters]
+    foreach line [lrange $lines 1 end] {
+        set line [string map [list {$ROOT} $root] $line]
+        dict for {parameter value} $parameters {
+            if {[regexp "^\\.param $parameter=" $line]} {
+                set line ".param $parameter=$value"
+                set unset [lsearch -all -inline -not -exact $unset $parameter]
+            }
+        }
+        lappend deck $line
+    }
+    if {[llength $unset] > 0} {
+        error "$name.sp has no .param line for [join $unset {, }]"
+    }
+    return [join $deck \n]
+}
+
+# Runs that deck in the current folder as NAME.sp; ngspice's output goes to
+# NAME.log and is returned, and an error line or a failed run fails
+proc ::ormflux::measure::run_deck {root name {parameters {}}} {
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($variable)] || ![file readable $::env($variable)]} {
+            error "$variable does not name a readable file"
+        }
+    }
+    write_text $name.sp [deck_text $root $name $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $parameters]
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1}]} {
+        error "ngspice failed on [file join [pwd] $name.sp]"
+    }
+    set log [read_text $name.log]
+    foreach line [split $log \n] {
+        if {[regexp {^(Error|ERROR)[: ]|[Tt]imestep too small} $line]} {
+            error "$name.sp: $line"
+        }
+    }
+    return $log
 }
 
 # Figures as signoff reads them

@@ -257,17 +257,23 @@ proc ::ormflux::model::read_parameters {path} {
     return $parameters
 }
 
-# Energy of one duty-cycled sample at a sample rate (J): the channel draws
-# its active current while EN is high for onTime and its sleep current for
-# the rest of the sample period
-proc ::ormflux::model::sample_energy {vdd active sleep onTime rate} {
-    foreach value [list $vdd $active $sleep $onTime $rate] {
+# Energy of one duty-cycled sample at a sample rate (J). The channel draws
+# its active current while EN is high for onTime. The logic's supply is on
+# for powerTime, which holds onTime, and draws the logic's current and, once,
+# the charge that raises VDDL. The whole IP draws its sleep current for the
+# rest of the sample period.
+proc ::ormflux::model::sample_energy {vdd active logic sleep charge onTime powerTime rate} {
+    foreach value [list $vdd $active $logic $sleep $charge $onTime $powerTime $rate] {
         if {![string is double -strict $value] || $value < 0} {
-            error "supply, currents, time and rate must be non-negative numbers"
+            error "supply, currents, charge, times and rate must be non-negative numbers"
         }
     }
-    if {$rate <= 0 || $onTime * $rate > 1.0} {
-        error "a sample of $onTime s does not fit a period of 1 / $rate s"
+    if {$powerTime < $onTime} {
+        error "the logic's supply must be on for the whole sample"
     }
-    return [expr {$vdd * ($active * $onTime + $sleep * (1.0 / $rate - $onTime))}]
+    if {$rate <= 0 || $powerTime * $rate > 1.0} {
+        error "a sample of $powerTime s does not fit a period of 1 / $rate s"
+    }
+    return [expr {$vdd * ($active * $onTime + $logic * $powerTime + $charge
+        + $sleep * (1.0 / $rate - $powerTime))}]
 }

@@ -146,4 +146,38 @@ test text-2 {a missing file fails} -body {
     read_text [file join $cases no_such_file.txt]
 } -returnCodes error -match glob -result {missing *no_such_file.txt}
 
+# bench decks for command benches
+test deck-1 {header and netlist follow the title, ROOT and a parameter are set} -setup {
+    set root [makeDirectory deckroot]
+    file mkdir [file join $root benches]
+    write_text [file join $root benches small.sp] "small deck\n.include \$ROOT/benches/fixtures.spice\n.param level=0\nV1 a 0 {level}\n.end"
+} -body {
+    split [deck_text $root small /h/header.spice /n/cells.spice {level 1.2}] \n
+} -cleanup {
+    removeDirectory deckroot
+} -result [list {small deck} {.include /h/header.spice} {.include /n/cells.spice} ".include [file join [temporaryDirectory] deckroot]/benches/fixtures.spice" {.param level=1.2} {V1 a 0 {level}} .end]
+
+test deck-2 {a parameter that the deck does not have fails} -setup {
+    set root [makeDirectory deckroot]
+    file mkdir [file join $root benches]
+    write_text [file join $root benches small.sp] "small deck\n.param level=0\n.end"
+} -body {
+    deck_text $root small h n {levels 1}
+} -cleanup {
+    removeDirectory deckroot
+} -returnCodes error -result {small.sp has no .param line for levels}
+
+test deck-3 {a missing deck fails} -body {
+    deck_text [temporaryDirectory] no_such_deck h n
+} -returnCodes error -match glob -result {no bench deck at *no_such_deck.sp}
+
+test deck-4 {a run without the corner's header fails} -setup {
+    set saved [array get ::env SIGNOFF_HEADER]
+    unset -nocomplain ::env(SIGNOFF_HEADER)
+} -body {
+    run_deck [temporaryDirectory] small
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {SIGNOFF_HEADER does not name a readable file}
+
 cleanupTests

@@ -167,19 +167,26 @@ test parameters-4 {a missing file fails} -body {
     read_parameters [file join $cases no_such.par]
 } -returnCodes error -match glob -result {no parameter file*}
 
-# energy per sample: 1.2 V, 5 uA for 0.25 ms, 100 nA for the rest of 0.1 s
-test energy-1 {active and sleep shares} -body {
-    list [near [expr {1.2 * (5e-6 * 0.25e-3 + 100e-9 * (0.1 - 0.25e-3))}] \
-            [sample_energy 1.2 5e-6 100e-9 0.25e-3 10]] \
-        [near [expr {1.2 * 5e-6 * 0.25e-3}] [sample_energy 1.2 5e-6 0 0.25e-3 10]]
-} -result {1 1}
+# energy per sample: 1.2 V, 5 uA for 0.25 ms, the logic at 2 uA for
+# 0.26 ms with 12 pC to raise its supply, 40 nA for the rest of 0.1 s
+test energy-1 {active, logic, charge and sleep shares} -body {
+    list [near [expr {1.2 * (5e-6 * 0.25e-3 + 2e-6 * 0.26e-3 + 12e-12 + 40e-9 * (0.1 - 0.26e-3))}] \
+            [sample_energy 1.2 5e-6 2e-6 40e-9 12e-12 0.25e-3 0.26e-3 10]] \
+        [near [expr {1.2 * 5e-6 * 0.25e-3}] [sample_energy 1.2 5e-6 0 0 0 0.25e-3 0.25e-3 10]] \
+        [near [expr {1.2 * 2e-6 * 0.26e-3}] [sample_energy 1.2 0 2e-6 0 0 0.25e-3 0.26e-3 10]] \
+        [near [expr {1.2 * 40e-9 * (0.01 - 0.26e-3)}] [sample_energy 1.2 0 0 40e-9 0 0.25e-3 0.26e-3 100]]
+} -result {1 1 1 1}
 
 test energy-2 {a sample longer than its period fails} -body {
-    sample_energy 1.2 5e-6 100e-9 0.02 100
+    sample_energy 1.2 5e-6 2e-6 40e-9 12e-12 0.02 0.02 100
 } -returnCodes error -result {a sample of 0.02 s does not fit a period of 1 / 100 s}
 
 test energy-3 {a garbled current fails} -body {
-    sample_energy 1.2 5u 100e-9 0.25e-3 10
-} -returnCodes error -result {supply, currents, time and rate must be non-negative numbers}
+    sample_energy 1.2 5u 2e-6 40e-9 12e-12 0.25e-3 0.26e-3 10
+} -returnCodes error -result {supply, currents, charge, times and rate must be non-negative numbers}
+
+test energy-4 {the logic's supply off before EN falls fails} -body {
+    sample_energy 1.2 5e-6 2e-6 40e-9 12e-12 0.26e-3 0.25e-3 10
+} -returnCodes error -result {the logic's supply must be on for the whole sample}
 
 cleanupTests

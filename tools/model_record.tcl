@@ -1,20 +1,28 @@
 # Model record: the full transfer in both ranges and the energy per sample
 # at each corner, from the parameter files that the model bench wrote
 #
-#   tclsh tools/model_record.tcl OUT RUN CORNER=PARAMETERS ...
+#   tclsh tools/model_record.tcl OUT RUN CORNER=RUNS ...
 #
-# writes OUT/transfer_CORNER_RANGE.dat and prints the record as
-# reStructuredText; RUN names the run in the record's heading.
+# RUNS is the folder of a signoff sim of the model, power and supply benches
+# at that corner. The record writes OUT/transfer_CORNER_RANGE.dat and prints
+# itself as reStructuredText; RUN names the run in the record's heading.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require ormflux::model
 namespace import ::ormflux::model::*
-namespace import ::ormflux::measure::linefit ::ormflux::measure::nonlinearity
+namespace import ::ormflux::measure::linefit ::ormflux::measure::nonlinearity ::ormflux::measure::read_text
 
 # EN is high for the wake wait (12 cycles), the 512-cycle window and the
 # synchronizer's two cycles, at 2 MHz (rtl/ormflux_control.sv)
 set window 256e-6
 set onTime [expr {(12 + 512 + 2) * 500e-9}]
+
+# The host holds PWR high from PWR rising through pwr_ok, two CLK cycles,
+# the cycle that takes sample, the cycle before EN, EN's time and one cycle
+# to read the count
+proc power_time {tPwrOk} {
+    return [expr {$tPwrOk + 5 * 500e-9 + $::onTime}]
+}
 set rates {1 10 100}
 set ranges {low {0 0.5e-12 1e-9 50e-9} high {1 4e-12 20e-9 1e-6}}
 
@@ -51,19 +59,32 @@ proc model_point {parameters current range capacitance tWake} {
     return [list $frequency [expr {min($count, 4095)}]]
 }
 
+# The logic's current in a window (A), the charge that raises VDDL (C) and
+# the time from PWR to pwr_ok (s) from the power and supply benches' runs
+proc power_figures {folder corner} {
+    set power [deck_figures [read_text [file join $folder spec power $corner run.log] "power run"]]
+    require_figures $power {vddl_charge_pc pwr_ok_us} "the power run at $corner"
+    set supply [deck_figures [read_text [file join $folder spec supply $corner command.log] "supply run"]]
+    require_figures $supply logic_ua "the supply run at $corner"
+    return [dict create logic [expr {[dict get $supply logic_ua] * 1e-6}] \
+        charge [expr {[dict get $power vddl_charge_pc] * 1e-12}] \
+        pwrOk [expr {[dict get $power pwr_ok_us] * 1e-6}]]
+}
+
 if {[catch {
     if {$argc < 3} {
-        error "usage: tclsh tools/model_record.tcl OUT RUN CORNER=PARAMETERS ..."
+        error "usage: tclsh tools/model_record.tcl OUT RUN CORNER=RUNS ..."
     }
     lassign $argv out run
     file mkdir $out
     set out [file normalize $out]
     set corners {}
     foreach pair [lrange $argv 2 end] {
-        if {![regexp {^([a-z_]+)=(.+)$} $pair -> corner path]} {
-            error "not CORNER=PARAMETERS: $pair"
+        if {![regexp {^([a-z_]+)=(.+)$} $pair -> corner folder]} {
+            error "not CORNER=RUNS: $pair"
         }
-        dict set corners $corner [file normalize $path]
+        dict set corners $corner [file normalize [file join $folder spec model $corner model.par]]
+        dict set power $corner [power_figures $folder $corner]
     }
     cd $out
     if {[catch {exec iverilog -g2012 -o model.vvp [file join $root benches model_tb.sv] \
@@ -112,8 +133,11 @@ if {[catch {
             dict set summary $corner $range [list $gain $bend [llength $fitCurrents] $rows $failures]
         }
         foreach rate $::rates {
-            dict set energies $corner $rate [sample_energy [dict get $parameters vdd] \
-                [dict get $parameters i_active] [dict get $parameters i_sleep] $onTime $rate]
+            dict with power $corner {
+                dict set energies $corner $rate [sample_energy [dict get $parameters vdd] \
+                    [dict get $parameters i_active] $logic [dict get $parameters i_sleep] \
+                    $charge $::onTime [power_time $pwrOk] $rate]
+            }
         }
     }
 
@@ -150,13 +174,14 @@ if {[catch {
 
     # Energy
     lappend text "Energy per sample" "-----------------" "" \
-        [format "EN is high for %.1f us a sample (the wake wait, a 512-cycle window and the synchronizer's two cycles). The energy counts the channel's active current in that time and its sleep current for the rest of the sample period, with CLK stopped between samples. The photocurrent is left out, and so is the logic's current while CLK runs." [expr {$onTime * 1e6}]] "" \
+        [format "EN is high for %.1f us a sample (the wake wait, a 512-cycle window and the synchronizer's two cycles), and PWR for that time, the time to pwr_ok and five CLK cycles more (the host's sequence). The energy counts the channel's active current while EN is high, the logic's current at 2 MHz while PWR is high, the charge that raises VDDL once a sample, and the whole IP's sleep current for the rest of the sample period. The photocurrent is left out." [expr {$onTime * 1e6}]] "" \
         ".. list-table::" "   :header-rows: 1" "" \
-        "   * - Corner\n     - Active (uA)\n     - Sleep (nA)\n     - 1 sample/s (nJ)\n     - 10 samples/s (nJ)\n     - 100 samples/s (nJ)"
+        "   * - Corner\n     - Active (uA)\n     - Logic (uA)\n     - VDDL charge (pC)\n     - Sleep (nA)\n     - 1 sample/s (nJ)\n     - 10 samples/s (nJ)\n     - 100 samples/s (nJ)"
     dict for {corner path} $corners {
         set parameters [read_parameters $path]
-        set line [format "   * - %s\n     - %.2f\n     - %.1f" $corner \
-            [expr {[dict get $parameters i_active] * 1e6}] [expr {[dict get $parameters i_sleep] * 1e9}]]
+        set line [format "   * - %s\n     - %.2f\n     - %.2f\n     - %.1f\n     - %.1f" $corner \
+            [expr {[dict get $parameters i_active] * 1e6}] [expr {[dict get $power $corner logic] * 1e6}] \
+            [expr {[dict get $power $corner charge] * 1e12}] [expr {[dict get $parameters i_sleep] * 1e9}]]
         foreach rate $::rates {
             append line [format "\n     - %.3g" [expr {[dict get $energies $corner $rate] * 1e9}]]
         }
