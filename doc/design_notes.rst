@@ -433,8 +433,8 @@ through sleep draw 126 nA or more at fast_hot even as the kit's
 lowest-leakage latches (dllrq_1, 9.7 nA holding 0), against the 65 nA that
 the analog blocks leave. A retention register of thick-oxide or long-channel
 devices, or a host that reads the count before it stops CLK and removes the
-logic's supply, would be needed. The row stays on the pending list as
-measured and unmet.
+logic's supply, would be needed. The second was taken: the logic's supply
+is now switched off between samples (see "Logic supply switch").
 
 The bench itself takes the operating point, because EN low clears the toggle
 and holds RST, and rst_n low clears every flop. On the first flow that read
@@ -450,15 +450,222 @@ and source stepping both fail), and the fallback was still running after
 sleep current from a transient and the logic's from its operating point in
 two decks.
 
-Reset width in the channel at fast_hot
+Reset width in the channel
+--------------------------
+
+The model bench's parameter runs read the reset width inside the channel at
+43.3 ns at typical, 23.5 ns at fast_hot and 88.6 ns at slow_cold, against the
+25 to 60 ns that the delay block was meant to hold. The ``delay`` bench fed
+the block from a fixed 100 nA and read 39.3 to 46.3 ns, so it hid both ends.
+Two causes were at work.
+
+The first was the current-starved delay. Its starving current came from the
+beta multiplier (n UT ln 4 / R, with R of rhigh), which moves by about 2.5
+times over the corners, and its trip sat near the NMOS threshold, which moves
+too. The delay is now an RC: when the latch sets, a 0.3/0.13 um NMOS pulls
+the foot of a 200 kOhm rppd resistor (0.5 x 392 um) to VSS and the 150 fF
+cap_cmim behind it (10 x 10 um) discharges from VDD, and a Schmitt trigger
+whose falling trip is set by 1 um long PMOS ends the reset at about a third
+of VDD. rppd was chosen over rhigh because rhigh's temperature coefficient
+(about -2300 ppm/K) adds to its corners: rhigh times cap_cmim moves 0.61 to
+1.46 times over the three corners, which is 60/25 and leaves nothing for the
+trip, while rppd times cap_cmim moves 0.82 to 1.20 times. Two earlier tries
+are kept here. A short-channel Schmitt trigger gave 30.7 to 56.0 ns, since
+its trip moved from 0.28 to 0.36 of VDD. A rising ramp with a PMOS switch and
+long NMOS in the trigger gave 29.1 to 47.7 ns, but long NMOS leak about
+7 nA/um at fast_hot (off current 13.5 nA against 9.9 nA) and the trigger's
+crowbar took 482 fC a pulse. The delay alone now gives 39.7, 35.0 and 50.4 ns
+at typical, fast_hot and slow_cold, and 33.2 to 50.4 ns at the ten crossings
+of ``crossings/ormflux_crossings.toml`` (runs of ``signoff sim`` on the delay
+bench). Its width sigma over 12 mismatch samples at typical is 0.49 ns,
+against 2.87 ns for the starved delay. IBIAS_DLY is no longer used by the
+delay block, which keeps the port with its wire load, so the bias block's
+IBIAS_DLY leg sits at VDD and carries no current. The ``delay`` bench now
+takes IBIAS_DLY and READY from the bias block, as the channel does.
+
+The second cause held the width at slow_cold after the delay was fixed (the
+model bench still read 88.7 ns). The set-dominant latch keeps RST high while
+the comparator's OUT is high, on purpose: above the top of a range PD can fall
+through VREF again at once, and a latch that let go with OUT high would never
+see another OUT edge. At slow_cold, 20 nA, PD is back above VREF 0.7 ns
+after RST rises and the interstage swap's outputs cross within 2 ns, but the
+regenerative stage's DA and DB crossed only 68 ns after RST rose and OUT fell
+at 86 ns. The swap on each reset hands the regenerative stage its inputs
+reversed at once, and its diode loads (2/2 um) and cross pair (1.4/2 um, 0.7
+of the diodes) left about 75 fF on DA and DB against a few uS of net
+conductance. The tries, each at slow_cold on one channel run (comparator
+extracted with the regenerative devices swapped for plain device lines, so
+for ranking only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Change
+     - OUT falls after RST rises (ns)
+     - Width, 20 nA low (ns)
+     - Width, 1 uA high (ns)
+   * - as landed
+     -
+     - 85.8
+     - 88.7
+     - 116.5
+   * - A
+     - cross pair 1.0/2 (ratio 0.5)
+     - 67.7
+     - 70.6
+     -
+   * - B
+     - loads 1/1, cross 0.7/1
+     - 61.9
+     - 64.8
+     -
+   * - C
+     - regenerative tail 4 units
+     - 42.9
+     - 50.5
+     -
+   * - D
+     - level-restoring PMOS 0.5/0.5
+     - 98.7
+     - 102.1
+     -
+   * - E
+     - regenerative tail 3 units
+     - 57.0
+     - 59.6
+     -
+   * - G
+     - loads 1/1, cross 0.5/1
+     - 45.8
+     - 50.7
+     - 79.1
+   * - H
+     - loads 1/1, cross 0.7/1, tail 3 units
+     - 39.2
+     - 50.5
+     - 67.2
+   * - I (kept)
+     - loads 1/1, cross 0.5/1, tail 3 units
+     - 30.4
+     - 50.4
+     - 56.3
+
+Try D was worse because the shorter level-restoring PMOS have a higher
+threshold than the diodes that they mirror. The kept sizes put a quarter of
+the gate on DA and DB and 600 nA in the regenerative tail at typical (was
+400 nA). With the comparator redrawn and extracted, the width inside the
+channel is 39.7, 35.0 and 50.4 ns at typical, fast_hot and slow_cold, set by
+the delay block at every corner, the comparator's delay on the bench's ramp
+fell from 131 to 101 ns at typical and from 157 to 121 ns at slow_cold, and
+gain_high at slow_cold rose from 0.821 to 0.884 (``signoff sim`` runs of the
+model, comparator and linearity benches). The pair sigma fell too (0.068%
+at typical and 0.051% at slow_cold over six samples, against 0.109% and
+0.164% for the old comparator with the same seeds), since the reset no
+longer rests on the regenerative stage's mismatch. The active current rose
+by 0.2 uA. Two figures moved the other way within their limits: the model's
+error at 500 nA in high range went from 0.12% to 0.94%, because the
+comparator's delay no longer falls steadily with the ramp's slope (106 ns at
+1.5 nA against 116 ns at 20 nA), which the model's three-slope interpolation
+follows less well; and the wake bench's first-period error at slow_cold went
+from 0.019% to 0.145%. A slow settling of the fold node NM after the swap
+would explain both, and has not been checked.
+
+Logic supply switch
+-------------------
+
+The logic's leakage could not be brought under the limit (see above), so its
+supply VDDL is switched off between samples by ``ormflux_power``: a 30/1 um
+sg13_lv_pmos header in six fingers, the PWR_B inverter, a power-good timer
+(a 0.15/10 um pull-up charging 0.2 pF, then a Schmitt trigger), 16 output
+clamps of 0.15/0.13 um, and 22 pF of cap_cmim on VDDL. L = 1 um keeps the
+header's off current at 2.47 nA at fast_hot. The decoupling was sized from
+the charge that the flowed logic draws on its worst CLK edge inside a window,
+811 fC at slow_cold and 1100 fC at fast_hot (the falling edge after it took
+476 and 641 fC), which needs 17 pF or more for 5% of 1.32 V. Two capacitors
+of 7.35 pF gave 3.75% of droop at slow_cold; three give 2.67% at slow_cold
+and 3.71% at fast_hot (``power_droop`` runs of ``signoff sim``).
+
+The whole IP then draws 35.6 nA at fast_hot with PWR low (``powerdown``):
+31.9 nA in the analog blocks, 2.5 nA through the off header and 1.2 nA in
+the always-on parts. VDDL sits at 0.9 mV there and at 12.7 mV at slow_cold.
+
+The benches met three simulator failures. With gear integration the
+``power`` bench stopped at slow_cold with "timestep too small" on VDDL as
+pwr_ok rose; trapezoidal integration runs it. The droop deck did the reverse:
+both trapezoidal integration and gear with eased tolerances stopped 0.8 ns
+into the first CLK edge with "timestep too small" on VDDL, whatever was
+changed in the switch (ideal capacitors, one finger, six devices, L = 0.5 um,
+bleeders of 1 MOhm and 100 kOhm), while the logic on an ideal supply, a
+500 Ohm resistor in place of the header or a 10 kOhm bleeder ran. The cause
+was not found, and the configuration's gear with its own tolerances runs, so
+the droop deck keeps those. Running the logic from reset into a window takes
+17 CLK cycles, about ten minutes of CPU as transistors, and eased tolerances
+either stopped after seven cycles or lost EN altogether (reltol 1e-2). The
+droop deck therefore sets each of the 44 flops' slave latches with ``.ic``
+at cycle 15 of an open window with seven pulses counted, and runs the next
+rising edge, on which the cycle counter carries from 15 to 16 and the count
+from 7 to 8. It prints nothing unless EN and busy are high and count bit 3
+rises after that edge, so a reflow that renames a flop fails the run rather
+than reading a wrong droop. ``.nodeset`` in place of ``.ic`` let the latches
+fall back to reset. The operating point with the latches set took about
+330 s of CPU at fast_hot by gmin stepping and 117 s by source stepping, which
+fails at slow_cold, so the deck picks source stepping from the corner's
+supply. The deck reads one rising edge: the falling edges, the other cycles
+of the window and the wake cycles before it are not simulated.
+
+Power-good and the host's first sample
 --------------------------------------
 
-The model bench reads the reset width inside the channel, where the bias
-block feeds the delay block. At fast_hot it is 23.5 ns, under the 25 ns that
-the architecture gives as the floor of the reset width, while the ``delay``
-bench, fed from a fixed 100 nA, holds its row. The channel still meets every
-row at fast_hot (the reset recharges PD in time), so the short reset is
-listed rather than fixed for now.
+The control's copy of sample now resets high, so a sample line left high
+through a power cycle starts nothing until it has been low. The logic leaves
+reset on the second CLK edge after pwr_ok, and its first edge out of reset
+takes the sample line as the previous level, so the host raises sample after
+the third edge. The counter and system benches raised sample on the first
+edge after the reset and ran no sample until they were moved (the system
+bench printed "the sample never ended", count -1); the logic bench's case of
+a reset in the middle of a window now waits three edges.
+
+The flowed netlist from the flow's CDL
+--------------------------------------
+
+The flow's ``write_cdl`` output (the stock Makefile's rule for
+``6_final.cdl``, which ``finish`` does not build, so the flow bench asks for
+it) is read by ngspice as written, names like ``count[0]`` included, and the
+platform's CDL pins match the kit's SPICE cells for all 24 cell types the
+logic uses. Its ports are in name order, so ``make digital-spice`` renames
+the subcircuit ``ormflux_digital_flowed`` and wraps it in ``ormflux_digital``
+with the ports in declaration order. It matched the converter that it
+replaces in cells and devices (241 cells and 2530 devices before pwr_ok, 257
+and 2614 after) and in the supply current held in reset at fast_hot (1049.36
+and 1096.96 nA by both), so the converter and its tests were removed.
+
+Operating points that fall back to a transient
+----------------------------------------------
+
+signoff noted for the linearity, mismatch, wake, leakage and comparator
+benches that an operating point converged only by ngspice's transient
+fallback. It happens at slow_cold, where gmin stepping, true gmin stepping
+and source stepping all fail. In the comparator bench the comparator was
+powered down at the operating point, so the bench's 200 nA bias source drove
+IBIAS_CMP to 3.75 V and the footer node to 3.2 V, and the off comparator's
+tails, loads and CMFB nodes were held by leakage alone. The op converged with
+a 1 pS shunt on every node (``.option rshunt=1e12``) and not with 1 fS, and a
+``.nodeset`` of every node at the fallback's own solution did not help. The
+comparator bench now holds EN high from the start, and its operating point
+converges at all three corners. Its delay at slow_cold moved from 153 to
+157 ns with that change; the other figures did not move.
+
+The channel's benches must start asleep, so the same floating nodes remain
+there (PA, PB, TAIL, VSSA, RTAIL, CTAIL, CMS, DA, DB, NM, CMD, RA and RB of
+the powered-down comparator, between 0.25 and 0.94 V in the fallback's
+solution at slow_cold). An ``.ic`` of those 13 nodes lets the operating point
+converge. Their level is harmless because the delay block holds RST until
+READY: the ``wake`` bench at slow_cold, with the 13 nodes started at 0 V, at
+VDD or where the fallback leaves them, gave the first period's end at 4.3325,
+4.3304 and 4.3374 us and its error at 0.047%, 0.0017% and 0.020%, against
+5 us and 1%. No ``.ic`` is set in those benches, since any level chosen for
+them would be a guess, so the note stays for them.
 
 Crossings record before the logic's leakage
 -------------------------------------------

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading and arithmetic only,
-a second review of the plan added two cases, and a review of the first cut
-and the plan's new parts added DR-13 to DR-21. The table keeps each finding
-with its failing case, its severity, the fix and the test or run that covers it
-now.
+a second review of the plan added two cases, a review of the first cut and
+the plan's new parts added DR-13 to DR-21, and a review of the landed channel
+and of the plan's power domains, column and sample modes added R3-1 to R3-13.
+The table keeps each finding with its failing case, its severity, the fix and
+the test or run that covers it now. The column of four channels and the
+sample modes are not built yet, so their findings name the part that will
+cover them.
 
 .. list-table::
    :header-rows: 1
@@ -197,9 +200,9 @@ now.
      - The comparator's tails and level-restoring stage return through a
        footer switched by EN, and the integrator's NAND, RANGE inverter and
        switches are stacked or narrowed.
-     - ``powerdown`` at fast_hot, now with the flowed logic as transistors:
-       the analog blocks draw 35.3 nA and the logic about 1050 nA, so the
-       row is missed and listed (design notes).
+     - ``powerdown`` at fast_hot with the whole IP: the analog blocks draw
+       31.9 nA, and the flowed logic, which leaked about 1050 nA there, is
+       behind the switch of R3-1.
    * - DR-18
      - medium
      - Two samples in a row with the counter's clock gated to the window.
@@ -233,3 +236,110 @@ now.
      - ``cmfb`` in both configurations, on the extracted comparator. Faults
        ``sense_caps_left_out`` (fails ``cmfb_phase_margin``) and
        ``swap_gate_on_wrong_select`` (fails LVS).
+   * - R3-1
+     - high
+     - powerdown at fast_hot, 70 C, with the flowed logic as the kit's
+       transistors and CLK stopped: 1085 nA against 100 nA, 1049 nA of it in
+       the logic.
+     - The logic's supply VDDL is switched off between samples by
+       ``ormflux_power`` (header, PWR_B inverter, power-good timer, output
+       clamps, decoupling). The logic holds nothing through sleep and the
+       host reads the count before it lowers PWR.
+     - ``powerdown`` and ``powerdown_low_range`` with the whole IP (channel,
+       switch with PWR low, flowed logic on VDDL) at fast_hot;
+       ``sleep_clock`` with CLK running; the ``power`` bench's off-current
+       rows; fault ``header_gate_on_pwr`` fails ``powerdown_current``.
+   * - R3-2
+     - high
+     - Column: the bias block's EN followed one channel's en, so a longer
+       window in another channel lost its bias.
+     - The bias block's EN is the OR of the four en lines on VDD after the
+       clamps, and the four logics share window_select.
+     - Not built yet: the column's logic bench cases and its power-down and
+       start-up benches.
+   * - R3-3
+     - high
+     - Column count deck at typical: about 4100 s of CPU on the slower
+       machine, over twice the time-out.
+     - CI runs only the column's start-up, power-down and a two-channel
+       crosstalk deck; the four-channel count is a recorded make target.
+     - Not built yet: the column benches, with their CPU recorded.
+   * - R3-4
+     - high
+     - Up/down ambient count in high range saturated at -4096 and read +508
+       against a true difference of 59.
+     - Up/down counting dropped; each window is its own sample.
+     - The ``logic`` bench's samples above the top of a range (the count
+       saturates at 4095 and never folds).
+   * - R3-5
+     - medium
+     - Ambient subtraction of raw counts at 800 nA ambient and 200 nA LED in
+       high range read 149.4 against 170.7.
+     - The host converts each reading to current with the fixed time of its
+       range before subtracting.
+     - Not built yet: the model record's ambient case and the datasheet's
+       table of the fixed time (sample modes).
+   * - R3-6
+     - medium
+     - A 512-cycle window at 2 nA holds 3.41 ideal counts, so a 0.85 to 1.15
+       aim passes or fails with the window's phase.
+     - Low-count aims are written as a count within 1 + 0.15 times the
+       ideal, or taken at 10 nA and above.
+     - Not built yet: the column's logic bench and count record. The
+       ``system`` row is taken at 50 nA (85 ideal counts).
+   * - R3-7
+     - low
+     - sample left high through a power cycle started a sample by itself on
+       the third CLK edge after pwr_ok.
+     - The control's copy of sample resets high, so a sample needs the line
+       low first; the host raises sample after the third CLK edge.
+     - The ``logic`` bench's power-up cases (PWR rising with sample high and
+       with rst_n high); ``system`` runs the host's whole sequence.
+   * - R3-8
+     - high
+     - Ambient subtraction from one LED-on and one LED-off sample with
+       2048-cycle windows under 100 Hz flicker: 10 nA read 8.1 to 11.9 nA.
+     - Off, on, off samples back to back with PWR held, subtracting the mean
+       of the two off readings.
+     - Not built yet: the model record's ambient case (sample modes).
+   * - R3-9
+     - medium
+     - Reciprocal mode at 1.5 nA with a 512-cycle window read 0.
+     - The first pulse and two more periods must lie in the window; the
+       datasheet tabulates the lowest current per window.
+     - Not built yet: the logic bench in reciprocal mode.
+   * - R3-10
+     - medium
+     - 200 pA at 70 C: the off sample reads 0 in every window, so
+       subtraction cannot lift the 200 pA floor.
+     - The claim is dropped; the 200 pA row stays a measurement on PULSE.
+     - ``dark`` at every corner, 70 C (stretch row ``dark_200pa``).
+   * - R3-11
+     - medium
+     - About 40 reciprocal flops clocked every window cycle add about 2 uA
+       per logic.
+     - The reciprocal registers get their own clock gate; the active budget
+       counts the logic.
+     - ``supply`` now adds the flowed logic's current on VDDL in a window at
+       2 MHz to the channel's (row ``active_current``); the reciprocal
+       registers are not built yet.
+   * - R3-12
+     - low
+     - 6.7 uA in high range in reciprocal mode: N counted pulse by pulse is
+       odd at every step, so the reading falls to span 0.
+     - N is the count at the latest stamp less the count at the first.
+     - Not built yet: the logic bench above the top of a range in reciprocal
+       mode.
+   * - R3-13
+     - medium
+     - Reset width inside the channel 43.3, 23.5 and 88.6 ns at typical,
+       fast_hot and slow_cold against 25 to 60 ns; the delay bench's fixed
+       100 nA hid it.
+     - The delay is an rppd and cap_cmim RC with a Schmitt trigger, and the
+       comparator's regenerative stage recovers within the reset (at
+       slow_cold it had held RST for 88 ns). The delay bench takes IBIAS_DLY
+       and READY from the bias block.
+     - Project row ``channel_reset_width`` (model bench, every corner),
+       ``reset_width`` (delay bench, every corner) and
+       ``model_reset_width`` (typical, where fault ``delay_resistor_rhigh``
+       aims).
