@@ -337,6 +337,18 @@ module logic_tb;
 
     // Sleep with the clock stopped. Called 1 ns after a rising edge, it
     // returns likewise.
+    // A sample taken and run the given number of cycles into its window
+    task automatic enter_window(input logic range_value, input logic [1:0] window_value,
+                                input real current, input int cycles);
+        sample = 1'b1;
+        range_select = range_value;
+        window_select = window_value;
+        photocurrent = current;
+        @(posedge clk);
+        #1 sample = 1'b0;
+        repeat (wake_cycles + 1 + cycles) @(posedge clk);
+    endtask
+
     task automatic sleep(input string label, input realtime duration);
         logic [15:0] held;
         stop_clock();
@@ -434,13 +446,7 @@ module logic_tb;
         run_sample("after reset in sleep low 20 nA 256", 1'b0, 2'd0, 20e-9, IN_RANGE);
 
         // Reset in a window
-        sample = 1'b1;
-        range_select = 1'b1;
-        window_select = 2'd2;
-        photocurrent = 100e-9;
-        @(posedge clk);
-        #1 sample = 1'b0;
-        repeat (wake_cycles + 1 + 300) @(posedge clk);
+        enter_window(1'b1, 2'd2, 100e-9, 300);
         reset("reset in a window", 3);
         repeat (3) @(posedge clk);
         #1 run_sample("after reset in a window low 30 nA 512", 1'b0, 2'd1, 30e-9, IN_RANGE);
@@ -478,13 +484,7 @@ module logic_tb;
         #1 run_sample("after sample low again high 200 nA 256", 1'b1, 2'd0, 200e-9, IN_RANGE);
 
         // PWR falling in a window, with the clock running
-        sample = 1'b1;
-        range_select = 1'b0;
-        window_select = 2'd1;
-        photocurrent = 20e-9;
-        @(posedge clk);
-        #1 sample = 1'b0;
-        repeat (wake_cycles + 1 + 200) @(posedge clk);
+        enter_window(1'b0, 2'd1, 20e-9, 200);
         #1 check("window open before PWR falls",
                  en === 1'b1 && busy === 1'b1 && done === 1'b0 && count > 0, show());
         #100 pulse_edges.delete();
