@@ -46,6 +46,15 @@ foreach item [dict get $report checks spec items] {
     dict set verdicts [dict get $item name] "[dict get $item status]: [dict get $item text]"
 }
 
+# signoff leaves a row with a failed run out of values.csv, but gives it a
+# verdict, which names the failed runs
+foreach row [dict keys $verdicts] {
+    if {$row ni $rows} {
+        lappend rows $row
+        dict set units $row ""
+    }
+}
+
 puts "Crossings"
 puts "========="
 puts ""
@@ -67,6 +76,8 @@ foreach row $rows {
     foreach corner $corners {
         if {[dict exists $figures [list $row $corner]]} {
             puts "     - [join [lmap value [dict get $figures [list $row $corner]] {format %.4g $value}] { / }]"
+        } elseif {[lsearch -index 0 [dict keys $figures] $row] < 0} {
+            puts "     - no figure"
         } else {
             puts "     - not run"
         }
