@@ -43,10 +43,10 @@ test label-1 {a channel figure with the comparator extracted} -body {
         [::ormflux::datasheet_table::netlist_label schematic {}]
 } -result {{schematic, comparator extracted} {schematic, comparator, delay extracted} schematic}
 
-test label-2 {configured netlists read as extracted, and need a drawn cell} -body {
+test label-2 {other netlists are kept as signoff gives them} -body {
     list [::ormflux::datasheet_table::netlist_label configured {ormflux_comparator}] \
-        [catch {::ormflux::datasheet_table::netlist_label configured {}}]
-} -result {extracted 1}
+        [::ormflux::datasheet_table::netlist_label layout {ormflux_comparator}]
+} -result {configured layout}
 
 test main-1 {the table names the drawn cell beside a schematic figure} -body {
     set limits [file join [file dirname $cases] .. signoff ormflux.limits.toml]

@@ -102,23 +102,14 @@ proc ::ormflux::datasheet_table::spread {figures} {
 
 # What a figure was simulated on. signoff writes "schematic" where any cell
 # of the bench was a schematic, although the drawn cells were extracted even
-# then, and "configured" where every cell was as configured, here extracted.
+# then; "configured" (a bench on the configured netlists alone, or on none)
+# and "layout" are kept as signoff gives them.
 proc ::ormflux::datasheet_table::netlist_label {netlist drawn} {
     set names [join [lmap cell $drawn {regsub {^ormflux_} $cell {}}] ", "]
-    switch -- $netlist {
-        schematic {
-            return [expr {$names eq "" ? "schematic" : "schematic, $names extracted"}]
-        }
-        configured {
-            if {$names eq ""} {
-                error "a figure on configured netlists, but no drawn cell was named"
-            }
-            return "extracted"
-        }
-        default {
-            return $netlist
-        }
+    if {$netlist eq "schematic" && $names ne ""} {
+        return "schematic, $names extracted"
     }
+    return $netlist
 }
 
 proc ::ormflux::datasheet_table::number {value} {
