@@ -11,7 +11,10 @@ flips the polarity signal S on every reset and swaps the comparator's inputs
 and its preamplifier's outputs, so the preamplifier's offset changes sign from
 one period to the next and cancels over a pair of periods (the double-delta
 compensating technique, from Analysis and Design of a Wide Dynamic Range
-Pulse-Frequency Modulation CMOS Image Sensor, section 4.3).
+Pulse-Frequency Modulation CMOS Image Sensor, section 4.3). The logic sits on
+its own supply rail VDDL, which ``ormflux_power`` connects to VDD only while
+the host holds PWR high, so between samples the whole IP draws the analog
+blocks' leakage and little more.
 
 Block diagram
 -------------
@@ -30,6 +33,13 @@ VREF -+                CMFB, swap,  |              |    sample sequencer, window
       +-----------------------------+              +-------------------------------+
                                                      clk, rst_n, sample, range_select,
                                                      window_select[1:0] from the host
+                                                              ^ VDDL, pwr_ok
+                                               +-------------------------------+
+                                     PWR ----->|  ormflux_power (on VDD)       |
+                                               |  header VDD to VDDL, PWR_B,   |
+                                               |  power-good timer, clamps on  |
+                                               |  en, range, count, done, busy |
+                                               +-------------------------------+
 
 Pins
 ----
@@ -74,10 +84,13 @@ The logic ``ormflux_digital``, flowed on sg13g2_stdcell:
      - Description
    * - clk
      - in
-     - 2 MHz window clock from the host, stopped between samples
+     - 2 MHz window clock from the host, free to run or stop between samples
    * - rst_n
      - in
      - asynchronous reset, released through a two-flop synchronizer
+   * - pwr_ok
+     - in
+     - from ``ormflux_power``; low holds the logic in reset like rst_n
    * - sample
      - in
      - a rising edge starts one sample (synchronous to clk)
@@ -98,10 +111,35 @@ The logic ``ormflux_digital``, flowed on sg13g2_stdcell:
      - pulses in the last window, saturating at 4095
    * - done
      - out
-     - count valid, held until the next window opens
+     - count valid, held until the next window opens or PWR falls
    * - busy
      - out
      - a sample is under way
+
+The logic's supply switch ``ormflux_power``, on VDD:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - PWR
+     - in
+     - from the host: high connects VDDL to VDD, low switches the logic off
+   * - PWR_OK
+     - out
+     - to the logic's pwr_ok, high 0.23 to 0.46 us after PWR rises, low within
+       7 ns of PWR falling
+   * - VDDL
+     - supply out
+     - the logic's supply, with 22 pF of decoupling
+   * - EN, RANGE, COUNT11 to COUNT0, DONE, BUSY
+     - in/out
+     - the logic's outputs, clamped to VSS while PWR_OK is low
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
 
 Operating conditions
 --------------------
@@ -122,15 +160,31 @@ Operating conditions
    * - Photodiode
      - 0.2 pF, dark current 1 pA at 27 C doubling every 10 C (part of the 0.5 pF)
    * - clk
-     - 2 MHz while a sample runs, stopped by the host between samples
+     - 2 MHz while PWR is high; free to run or stop while PWR is low
    * - RANGE
      - changed only while EN is low
+   * - PWR
+     - high from before a sample until the count is read, low between samples
 
-The host stops clk between samples. With clk left running the logic's clock
-tree and its clocked flops draw microamperes (row ``sleep_clock_running``).
+With PWR low the logic has no supply, so clk reaches only the gates of its
+input cells and the sleep current is the same with clk running or stopped
+(rows ``powerdown_current`` and ``sleep_clock_running``).
 
 Sampling
 --------
+
+The host runs each sample in this order:
+
+#. Raise PWR. ``ormflux_power`` raises pwr_ok within 2 us (0.46 us at
+   slow_cold), once VDDL is within 5% of VDD.
+#. Let clk run. The logic leaves reset on the second clk edge after pwr_ok,
+   and its first edge out of reset takes the level of sample, so sample
+   rises after the third edge. A sample line left high through the power-up
+   starts nothing until it has been low.
+#. Raise sample. The logic raises EN one cycle after the edge that takes it.
+#. Read count[11:0] once done rises.
+#. Lower sample and PWR. The logic's outputs then read 0, and the count is
+   lost with VDDL.
 
 A rising edge of sample is taken on a clk edge with RANGE loaded from
 range_select, and EN rises one cycle later. The logic waits 12 cycles (6 us)
@@ -138,8 +192,8 @@ for the wake hold and the first period, which ends by 4.34 us at slow_cold,
 opens the counter's window, and lowers EN two cycles after the window's last
 edge, when done rises. The counter's clock is gated to the window, from one
 cycle before its start to one cycle after done. The count and done hold until
-the next window opens, with clk stopped. A 512-cycle window at 50 nA in low
-range gives about 80 counts (row ``system_count``), and the count saturates
+the next window opens or PWR falls. A 512-cycle window at 50 nA in low
+range gives 81 counts (row ``system_count``), and the count saturates
 at 4095 above the top of a range.
 
 Electrical characteristics
@@ -147,7 +201,7 @@ Electrical characteristics
 
 Every figure in the table comes from the whole ``signoff run`` of
 ``signoff/ormflux.toml`` and ``signoff/ormflux_comparator.toml`` in the CI
-run of commit 3fd2a19 (``bash .ci/run`` on a clean clone), with least,
+run of commit 7f78b09 (``bash .ci/run`` on a clean clone), with least,
 typical and greatest over the corners that each row names. The table is
 generated by ``make datasheet`` from that run's ``spec/values.csv``.
 
@@ -155,66 +209,76 @@ generated by ``make datasheet`` from that run's ``spec/values.csv``.
 
 Each row is taken at the corners it names (typical: tt, 1.2 V, 27 C;
 slow_cold: ss, 1.08 V, 0 C, passives wcs; fast_hot: ff, 1.32 V, 70 C,
-passives bcs). Every row meets its limit except the two power-down rows and
-the stretch rows ``dark_200pa`` and ``sleep_clock_running``, which are listed
-in ``signoff/pending`` with their figures. In the channel's run "schematic" means the integrator, delay,
-bias and toggle as schematics with the kit's junction areas and estimated
-wire loads, and the comparator extracted from its layout (capacitance only).
-"configured" marks a command bench with its own netlists: ``cmfb`` opens the
-loop in the extracted comparator, ``model`` compares the real-number model
-with the same channel, ``logic`` and ``counter`` run the RTL, and ``flow``
-times the routed logic. "layout" is the comparator alone, extracted. The
-``powerdown`` rows include the flowed logic as the kit's transistors and
-miss their limit (see below).
+passives bcs). Every row meets its limit except the stretch row
+``dark_200pa``, which is listed in ``signoff/pending`` with its figures. The
+last column says what each figure was simulated on. "schematic, comparator
+extracted" means the integrator, delay, bias, toggle and supply switch as
+schematics with the kit's junction areas and estimated wire loads, and the
+comparator extracted from its layout (capacitance only). "configured" marks
+a bench on its own netlists: ``comparator`` and ``cmfb`` hold the extracted
+comparator alone, ``logic`` and ``counter`` run the RTL, and ``flow`` times
+the routed logic. "layout" is the comparator's own configuration, extracted.
+``model`` compares the real-number model with the same channel. The ``powerdown``, ``sleep_clock``, ``power``, ``power_droop`` and
+``supply`` rows hold the flowed logic as the kit's transistors on VDDL, and
+``system`` runs the logic's RTL in co-simulation behind the supply switch.
 
 Duty-cycled operation
 ---------------------
 
-The channel draws its active current while EN is high and its sleep current
-for the rest of each sample period. With a 512-cycle window EN is high for
-263 us a sample (the 6 us wake wait, the 256 us window and two cycles of
-synchronizer latency). The energy per sample below comes from the
-real-number model with the parameters that the model bench read at each
-corner (``make model-record``, recorded in ``doc/model_record.rst`` with its
-run). It leaves out the photocurrent, and the logic's own current while CLK
-runs during the sample: with CLK running and the counter's clock gated, the
-logic draws 2.44 uA at fast_hot (row ``sleep_clock_running``, 2.47 uA for
-the whole IP), which would add about 0.85 nJ a sample there.
+The channel draws its active current while EN is high, the logic draws its
+own from VDDL while PWR is high, raising VDDL takes a charge from VDD once a
+sample, and for the rest of each sample period the whole IP draws its sleep
+current. With a 512-cycle window EN is high for 263 us a sample (the 6 us
+wake wait, the 256 us window and two cycles of synchronizer latency), and PWR
+for that time, the time to pwr_ok and five clk cycles more. The energy per
+sample below comes from the real-number model with the parameters that the
+model bench read at each corner, and the logic's current, VDDL's charge and
+the time to pwr_ok from the supply and power benches at the same corner
+(``make model-record``, recorded in ``doc/model_record.rst`` with its run).
+The logic's current is its mean over the window's busiest clk period, so it
+is on the high side. The photocurrent is left out.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Active (uA)
+     - Logic (uA)
+     - VDDL charge (pC)
      - Sleep (nA)
      - 1 sample/s (nJ)
      - 10 samples/s (nJ)
      - 100 samples/s (nJ)
    * - typical
-     - 4.37
-     - 35.3
-     - 43.7
-     - 5.6
-     - 1.79
+     - 4.51
+     - 3.08
+     - 30.3
+     - 1.3
+     - 3.94
+     - 2.59
+     - 2.46
    * - slow_cold
-     - 2.24
-     - 2.9
-     - 3.82
-     - 0.954
-     - 0.668
+     - 2.31
+     - 2.65
+     - 28.9
+     - 0.4
+     - 1.84
+     - 1.49
+     - 1.45
    * - fast_hot
-     - 8.69
-     - 1085
-     - 1430
-     - 146
-     - 17
+     - 8.96
+     - 4.82
+     - 31.9
+     - 35.6
+     - 51.9
+     - 9.54
+     - 5.3
 
-At fast_hot the sleep current of the flowed logic dominates every rate. The
-specification's power-down limit of 100 nA is met by the analog blocks alone
-(35.3 nA) but not by the whole IP (1085 nA), because the 44 flops and their
-gates of the kit's standard cells leak about 1050 nA at 70 C with CLK
-stopped. The design notes give the three attempts and why the limit cannot
-be reached with those cells.
+At one sample a second the sleep current takes most of the energy at
+fast_hot (47 of 52 nJ), and at 100 samples a second the channel's and the
+logic's currents during the sample take most of it at every corner. The
+active current of the ``active_current`` row (7.71 uA at typical) is the
+channel's 4.63 uA at 50 nA and the logic's 3.08 uA on VDDL added together.
 
 Main curves
 -----------

@@ -586,7 +586,8 @@ the charge that the flowed logic draws on its worst CLK edge inside a window,
 of 7.35 pF gave 3.75% of droop at slow_cold; three give 2.67% at slow_cold
 and 3.71% at fast_hot (``power_droop`` runs of ``signoff sim``).
 
-The whole IP then draws 35.6 nA at fast_hot with PWR low (``powerdown``):
+The whole IP then draws 35.6 nA at fast_hot with PWR low (``powerdown`` in
+the CI run of 7f78b09):
 31.9 nA in the analog blocks, 2.5 nA through the off header and 1.2 nA in
 the always-on parts. VDDL sits at 0.9 mV there and at 12.7 mV at slow_cold.
 
@@ -611,8 +612,41 @@ than reading a wrong droop. ``.nodeset`` in place of ``.ic`` let the latches
 fall back to reset. The operating point with the latches set took about
 330 s of CPU at fast_hot by gmin stepping and 117 s by source stepping, which
 fails at slow_cold, so the deck picks source stepping from the corner's
-supply. The deck reads one rising edge: the falling edges, the other cycles
-of the window and the wake cycles before it are not simulated.
+supply (typical and fast_hot). At slow_cold the run still takes about 300 s
+of CPU in CI, most of it the operating point. Starting the transient from the
+``.ic`` levels without an operating point (``uic``) took 152 s and lost the
+window's state, which the deck's check caught. The deck reads one rising
+edge: the falling edges, the other cycles of the window and the wake cycles
+before it are not simulated. The supply bench's logic deck
+(``supply_logic.sp``) sets the same state from the shared fixture
+``logic_window.spice`` and runs one whole CLK period.
+
+The ``make crossings`` run stopped the ``power`` bench at the fs and the
+slow-transistor, fast-passive crossings with "timestep too small" on VDDL
+at 0.82 us, as pwr_ok rose, with trapezoidal integration at the
+configuration's tolerances. At fs the configuration's gear ran it in 144 s,
+and trapezoidal integration with a 2 ns largest step in 188 s, both with
+the same figures (VDDL settled 0.054 us after PWR, pwr_ok at 0.32 us, off
+current 0.045 nA), so the switch works there and the simulator is what
+stops. Trapezoidal integration with a relative tolerance of 1e-3 ran fs in
+71 s but stopped at slow_cold 26 ns after PWR rose, and gear with that
+tolerance lost the PWR edges. The bench keeps its trapezoidal integration at
+the configuration's tolerances, which runs at the three sign-off corners,
+and the two crossings are listed.
+
+CI wall time with the whole IP
+------------------------------
+
+The first clean-clone CI with the supply switch took 1131 s of wall time on
+the 2.45 GHz EPYC, against 738 s before it. signoff starts the runs in the
+order of the rows that use them, the locked file's first, so the 90 mismatch
+samples and the linearity runs took the eight cores for the first 290 s and
+the droop runs started last (spec group 872 s). Listing the benches in
+another order changed nothing (844 s). Moving the supply switch's rows ahead
+of the project's other rows started the droop runs beside the system and
+model runs, and the benches took 635 s (CI run of 7f78b09, 875 s in all).
+The droop run at slow_cold is still the last to end, at 306 s, and the whole
+CI stays about a minute over its budget on the slower machine (pending list).
 
 Power-good and the host's first sample
 --------------------------------------
@@ -667,9 +701,15 @@ VDD or where the fallback leaves them, gave the first period's end at 4.3325,
 5 us and 1%. No ``.ic`` is set in those benches, since any level chosen for
 them would be a guess, so the note stays for them.
 
-Crossings record before the logic's leakage
--------------------------------------------
+Crossings with the supply switch
+--------------------------------
 
-The crossings record (``doc/crossings.rst``) is from the run before the
-logic joined the ``powerdown`` bench, and ``make crossings`` has not been
-run since. Its powerdown rows count the analog blocks alone.
+``make crossings`` ran again once the switch and the whole IP were in the
+benches (``doc/crossings.rst``, commit 65427d8), with the power bench added
+as the switch's shortest bench. Every row held at every crossing, except
+that the power bench stopped at two crossings on the simulator (see "Logic
+supply switch"). The closest were the reset width at ff, 0 C (33.2 ns
+against 25 ns), the first period at slow_cold (4.24 us against 5 us) and the
+CMFB phase margin at fast_hot and 1.08 V (71.3 deg). The power-down current
+of the whole IP is largest with ff transistors and wcs passives at 70 C
+(35.6 nA), where it equals the fast_hot figure.

@@ -105,10 +105,10 @@ cover them.
      - Counter clock gated when idle, leakage measured from the flowed
        netlist.
      - ``powerdown`` at fast_hot with the flowed ``ormflux_digital`` as the
-       kit's transistors and CLK stopped, and the stretch row
-       ``sleep_clock_running`` with CLK left running. The logic alone draws
-       about 1050 nA there, far above the plan's budget, so
-       ``powerdown_current`` is missed and listed (design notes).
+       kit's transistors, and the stretch row ``sleep_clock_running`` with
+       CLK left running. The logic alone leaked about 1050 nA there, so its
+       supply is now switched off between samples (R3-1): 35.6 nA for the
+       whole IP, 35.2 nA with CLK running.
    * - DR-10
      - medium
      - CI on 8 cores. The CPU table left out the analog configuration and the
@@ -123,8 +123,11 @@ cover them.
        sleep, before the host reads it.
      - Counter reset apart from EN; count and done held until the next start.
      - The counter's Icarus testbench (count held after the window) and the
-       ``logic`` bench (count and done held through sleep with CLK stopped,
-       cleared when the next window opens).
+       ``logic`` bench (count and done held between samples while PWR stays
+       high, cleared when the next window opens). With the logic's supply
+       switched off, the host reads the count before it lowers PWR
+       (``system`` reads it after done and checks every output at 0 after
+       PWR falls).
    * - DR-12
      - low
      - dark_200pa at 70 C. The fixture's own dark current makes the result

@@ -6,7 +6,9 @@ photodiode discharges the integrating node PD from VDD. When PD falls through
 VREF (VDD - 0.30 V) the comparator fires, the delay block raises RST for 25 to
 60 ns, and a thick-gate PMOS switch recharges PD. The pulse frequency is
 proportional to the photocurrent, and a counter turns the pulses in a window of
-512 cycles of a 2 MHz clock into a 12-bit word.
+512 cycles of a 2 MHz clock into a 12-bit word. Between samples the host lowers
+PWR, and `ormflux_power` switches the logic's supply VDDL off, so the whole IP
+sleeps on the analog blocks' leakage.
 
 A toggle flips the polarity signal S on every reset. S swaps the comparator's
 inputs ahead of the preamplifier and swaps the preamplifier's outputs ahead of
@@ -24,85 +26,109 @@ the preamplifier offset, and a pair of periods is free of it.
    ----+-----+-PD--| ormflux_comparator      |     +---------------------+
        |     |     | swap, preamp + CMFB,    |OUT  +---------------------+
       0.5 pF |VREF-| swap, regenerative,     |---->| ormflux_delay       |--- PULSE
-      or 4 pF|     | level restore           |     | latch, reset width, |--- RST, RST_B
-   (RANGE)   |     +-------------------------+     | wake hold           |
+      or 4 pF|     | level restore           |     | latch, RC reset,    |--- RST, RST_B
+   (RANGE)   |     +-------------------------+     | width, wake hold    |
  ormflux_integrator        ^ IBIAS_CMP             +---------------------+
-                           |                           ^ IBIAS_DLY, READY
+                           |                           ^ READY
                      +-----+---------------------------+--+
                      | ormflux_bias: beta multiplier, READY|<--- EN
                      +-------------------------------------+
-  PULSE --> ormflux_digital (SystemVerilog on sg13g2_stdcell): ormflux_counter,
-            a 4-bit Gray pulse counter synchronized to CLK with a 12-bit
-            saturating count, and ormflux_control, which raises EN and RANGE
-            for one sample, waits for the wake-up, opens a window of 256 to
-            2048 CLK cycles and gates the counter's clock to it
+  PULSE --> ormflux_digital (SystemVerilog on sg13g2_stdcell, on VDDL):
+            ormflux_counter, a 4-bit Gray pulse counter synchronized to CLK
+            with a 12-bit saturating count, and ormflux_control, which raises
+            EN and RANGE for one sample, waits for the wake-up, opens a window
+            of 256 to 2048 CLK cycles and gates the counter's clock to it
+  PWR -->   ormflux_power (on VDD): header from VDD to VDDL, power-good timer
+            that resets the logic until VDDL is up, and clamps that hold the
+            logic's outputs at 0 while it is off
 ```
 
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/ormflux.toml` and
 `signoff run signoff/ormflux_comparator.toml` of `.ci/run` on a clean clone
-of commit 3fd2a19 (their `build/signoff/*/spec/values.csv` and the run folders
-beside them). The channel's benches simulate the integrator, delay, bias and
-toggle as schematics, with the kit's junction areas and estimated wire loads,
-and the comparator extracted from its layout (Magic, capacitance only); the
-comparator's own rows use the extraction alone. The logic runs as RTL in the
-`logic`, `counter` and `system` benches, and as the flowed netlist of the
-kit's transistors in `powerdown` and `sleep_clock`. The model's row compares
-the real-number model with the same transistor channel. `signoff sim
-signoff/ormflux.toml BENCH --corner CORNER` repeats any one of them, and
-`--schematic` runs the comparator's schematic instead. Each row is held at
-typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and
-fast_hot (ff, 1.32 V, 70 C, passives bcs) unless it names its corner, and the
-table gives the worst. The aim is the margin we hold ourselves to, tighter
-than the limit. A row or aim that is not met is listed in `signoff/pending`.
-The datasheet (`doc/datasheet.rst`) gives every row with its least, typical
-and greatest figure from the same run.
+of commit 7f78b09 (their `build/signoff/*/spec/values.csv` and the run folders
+beside them). The channel's benches simulate the integrator, delay, bias,
+toggle and the logic's supply switch as schematics, with the kit's junction
+areas and estimated wire loads, and the comparator extracted from its layout
+(Magic, capacitance only); the comparator's own rows use the extraction
+alone. The logic runs as RTL in the `logic` and `counter` benches and behind
+the supply switch in `system`, and as the flowed netlist of the kit's
+transistors on VDDL in `powerdown`, `sleep_clock`, `power`, `power_droop` and
+`supply`. The model's row compares the real-number model with the same
+transistor channel. `signoff sim signoff/ormflux.toml BENCH --corner CORNER`
+repeats any one of them, and `--schematic` runs the comparator's schematic
+instead. Each row is held at typical (tt, 1.2 V, 27 C), slow_cold (ss,
+1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs)
+unless it names its corner, and the table gives the worst. The aim is the
+margin we hold ourselves to, tighter than the limit. A row or aim that is
+not met is listed in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
+gives every row with its least, typical and greatest figure from the same
+run.
 
 | Figure | Worst (corner) | Limit | Aim | Bench |
 |---|---|---|---|---|
-| Nonlinearity, low range, 1 to 50 nA | 1.42% (slow_cold) | 3% | | linearity_low |
-| Gain, low range (typical 0.927) | 0.851 (slow_cold) | 0.8 to 1.2 | 0.85 to 1.15 | linearity_low |
-| Nonlinearity, high range, 20 nA to 1 uA | 1.46% (slow_cold) | 3% | | linearity_high |
-| Gain, high range (typical 0.937) | 0.821 (slow_cold), aim missed | 0.8 to 1.2 | 0.85 to 1.15 | linearity_high |
-| Pair period sigma over mean, 10 nA, 30 samples (typical 0.127%) | 0.216% (slow_cold) | 0.5% | 0.35% | mismatch |
+| Nonlinearity, low range, 1 to 50 nA | 1.00% (slow_cold) | 3% | | linearity_low |
+| Gain, low range (typical 0.943) | 0.880 (slow_cold) | 0.8 to 1.2 | 0.85 to 1.15 | linearity_low |
+| Nonlinearity, high range, 20 nA to 1 uA | 0.53% (slow_cold) | 3% | | linearity_high |
+| Gain, high range (typical 0.981) | 0.884 (slow_cold) | 0.8 to 1.2 | 0.85 to 1.15 | linearity_high |
+| Pair period sigma over mean, 10 nA, 30 samples (typical 0.105%) | 0.121% (fast_hot) | 0.5% | 0.35% | mismatch |
 | Samples that alternate | 30 of 30 (every corner) | 90% | | mismatch |
-| Sigma of the split between T1 and T2 (stretch) | 4.43% (typical) | | | mismatch |
-| First period ends after EN, 50 nA | 4.34 us (slow_cold) | 5 us | 4.5 us | wake |
-| First period against the fifth | 0.033% (fast_hot) | 1% | 0.5% | wake |
+| Sigma of the split between T1 and T2 (stretch) | 4.35% (typical) | | | mismatch |
+| First period ends after EN, 50 nA | 4.24 us (slow_cold) | 5 us | 4.5 us | wake |
+| First period against the fifth | 0.145% (slow_cold) | 1% | 0.5% | wake |
 | EN to the first complete period (stretch) | 0.83 us (slow_cold) | 2 us | | wake |
-| CMFB phase margin, extracted comparator | 71.6 deg (fast_hot) | 50 deg | 60 deg | cmfb |
+| CMFB phase margin, extracted comparator | 72.5 deg (fast_hot) | 50 deg | 60 deg | cmfb |
 | Bias within 1% of final after EN | 0.37 us (slow_cold) | 1 us | | bias |
-| Active current less the photocurrent, 50 nA | 4.45 uA (typical) | 10 uA | 5 uA | supply |
-| Power-down current, whole IP with the flowed logic, CLK stopped | 1085 nA (fast_hot), missed: 35.3 nA analog, 1049 nA logic | 100 nA | | powerdown |
-| Sleep current with CLK left running (stretch) | 2.47 uA (fast_hot), missed | 100 nA | | sleep_clock |
-| 200 pA against the ideal, 70 C (stretch) | 22.9% (fast_hot), 6.6% (typical), missed | 5% | | dark |
-| Count against the ideal, 50 nA, one 512-cycle window, logic in d_cosim | 0.9375, 80 counts (typical) | 0.85 to 1.15 | | system |
-| Model against the transistors, 2 and 50 nA low, 500 nA high | 0.46% (slow_cold), 0.12% (typical) | 2% | | model |
-| Logic bench failures (145 checks, reset test included) | 0 | 0 | | logic |
+| Active current less the photocurrent, 50 nA, whole IP: channel 4.63 uA and logic on VDDL 3.08 uA | 7.71 uA (typical) | 10 uA | | supply |
+| Power-down current, whole IP with PWR low: analog 31.9 nA, off header 2.5 nA, always-on cells 1.2 nA | 35.6 nA (fast_hot) | 100 nA | 40 nA | powerdown |
+| The same in low range | 35.2 nA (fast_hot) | 100 nA | 40 nA | powerdown |
+| Sleep current with CLK left running (stretch) | 35.2 nA (fast_hot) | 100 nA | | sleep_clock |
+| 200 pA against the ideal, 70 C (stretch) | 22.8% (fast_hot), 6.4% (typical), missed | 5% | | dark |
+| Count against the ideal, 50 nA, one 512-cycle window, host's power sequence, logic in d_cosim behind the switch | 0.949, 81 counts (typical) | 0.85 to 1.15 | | system |
+| Model against the transistors, 2 and 50 nA low, 500 nA high | 0.94% (typical), 0.40% (slow_cold) | 2% | | model |
+| Logic bench failures (196 checks, reset and power-up tests included) | 0 | 0 | | logic |
 | Routing violations after the stock flow | 0 | 0 | | flow |
 | Setup slack, slow and fast corner, 5% derate | 48.7 and 49.3 ns | 0 | | flow |
-| Hold slack, slow and fast corner, 5% derate | 0.201 and 0.059 ns | 0 | | flow |
+| Hold slack, slow and fast corner, 5% derate | 0.246 and 0.075 ns | 0 | | flow |
 | Leakage into PD at VDD - 0.15 V | 0.027 nA (fast_hot) | 0.25 nA | | leakage |
 | Comparator OUT low and high, share of VDD | 0.0003% and 99.9999% (fast_hot) | 10% and 90% | | comparator |
-| Reset width, delay bench | 46.3 ns (slow_cold), 39.3 ns (typical) | 25 to 60 ns | | delay |
-| Reset width in the channel (typical; 23.5 ns at fast_hot is listed) | 43.3 ns | 25 to 60 ns | | model |
+| Reset width, delay bench fed by the bias block | 50.4 ns (slow_cold), 35.0 ns (fast_hot) | 25 to 60 ns | | delay |
+| Reset width in the channel, 20 nA | 50.4 ns (slow_cold), 35.0 ns (fast_hot) | 25 to 60 ns | | model |
+| PWR rising to VDDL within 5% of VDD | 0.068 us (slow_cold) | 2 us | | power |
+| PWR rising to pwr_ok | 0.46 us (slow_cold) | 2 us | | power |
+| pwr_ok after VDDL within 5% | 0.18 us (fast_hot) | 0 or more | | power |
+| Header off current, PWR low | 2.47 nA (fast_hot) | 5 nA | | power |
+| Always-on cells of the switch, PWR low | 1.24 nA (fast_hot) | 5 nA | | power |
+| VDDL droop on the window's busiest CLK edge, 2 MHz | 3.71% (fast_hot), 2.67% (slow_cold) | 5% | | power_droop |
 | Logic in d_cosim against the exact count | 0 | 0 | | counter |
 | Comparator DRC errors, LVS | 0, match | 0, match | | ormflux_comparator |
 
 The alternation in one mismatch sample (`mismatch`, typical, sample 1, 10 nA,
 low range, extracted comparator) is plotted in the datasheet. Across the 30
-samples the split has a sigma of 4.43% of the period, and the pair carries
+samples the split has a sigma of 4.35% of the period, and the pair carries
 none of it.
 
-Six planted faults are caught in the same run. In the channel: both swap
+The active current is summed by the `supply` command bench: the channel's
+own deck (`benches/supply.sp`, two pulse pairs after the wake-up at 50 nA)
+and a deck of the flowed logic on VDDL (`benches/supply_logic.sp`), which
+sets the logic's flops inside an open window and averages the logic's supply
+over the CLK period of the window's busiest edge, where the cycle counter
+carries from 15 to 16 and the count from 7 to 8. That period draws more than
+an ordinary window cycle, so the logic's share is on the high side. Running
+the logic from reset into a window as transistors would take about ten
+minutes of CPU.
+
+Seven planted faults are caught in the same run. In the channel: both swap
 selects tied (`alternation_short` reads 0 against 0.9), READY tied to EN so
-RST is released at EN (`wake_period_error` 1.29 to 2.24% against 1%), the
-delay block's starving devices at the reference's size (`model_reset_width`
-200.7 ns against 25 to 60 ns) and a wrong Gray decode in the counter (the
-logic bench fails 23 checks). In the comparator: the CMFB sense capacitors
-left out (`cmfb_phase_margin` 28.9 to 34.7 deg against 50) and a swap switch's gate drawn on
-the wrong select (LVS).
+RST is released at EN (`wake_period_error` 1.42 to 2.25% against 1%), the delay block's resistor
+placed as rhigh in place of rppd (`model_reset_width` 224.2 ns against
+25 to 60 ns), a wrong Gray decode in the counter (the logic bench fails 31
+checks), and
+the supply switch's header gate wired to PWR in place of PWR_B
+(`powerdown_current` 1142 nA against 100 nA). In the comparator: the
+CMFB sense capacitors left out (`cmfb_phase_margin` 31.1 to 36.5 deg against
+50) and a swap switch's gate drawn on the wrong select (LVS).
 
 The comparator as drawn (`make layout-png`, generated by
 `tools/layout_png.py`): the sense resistors on the left with their capacitors
@@ -112,16 +138,20 @@ the input quad with its dummies, and the tails.
 ![Comparator layout](doc/ormflux_comparator_layout.png)
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
-of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 3478 CPU
-seconds in 738 s of wall time. The CI run of commit a859cf5, whose only
-change is a shared file-reading helper for the command benches, gave the
-same figures in 3677 CPU seconds and 726 s. Runs repeated with `signoff sim` on the same 8
-cores while other work ran took about 190 s of CPU (system), 110 to 140 s
-(model, one corner), 89 s (sleep_clock), 77 s (the flow bench's own count),
-19 s (powerdown) and 19 s (a mismatch sample at slow_cold). Every bench keeps
-signoff's 30 minute time-out, which each meets more than three times over on a
-machine 2.5 times slower. The system, model, sleep_clock and mismatch runs are
-over their CPU budgets there, and all four are on the pending list.
+of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 4598 CPU
+seconds in 875 s of wall time: 105 s for the build and the project's tests,
+752 s for the channel's `signoff run` (635 s of benches, 116 s of planted
+faults) and 18 s for the comparator's. signoff starts the runs in the order
+of the rows that use them, the locked file's first, so the 90 mismatch
+samples and the linearity runs fill the first 290 s, and the longest runs
+follow: power_droop at slow_cold (306 s of wall time, most of it the
+operating point with the flops set), system (250 s), supply (178 s), model
+(108 to 152 s a corner) and power (70 to 94 s a corner). At the 1.8 times
+that the 2.0 GHz Xeon has been slower, every run finishes within a third of
+signoff's 30 minute time-out there (550 s at most), but the whole CI would
+take about 26 minutes against the 25 of its budget, and at 2.5 times the
+droop run at slow_cold and the system run would pass a third of the
+time-out. Both are on the pending list.
 
 ## Use
 
@@ -143,10 +173,10 @@ Targets that run outside CI, each with its results recorded in `doc/`:
 | `make mismatch-breakdown` | the mismatch bench at typical with the mismatch of one group of devices kept at a time (10 samples each); the table is in `doc/design_notes.rst` |
 | `make crossings` | every block's shortest bench at the crossings of the supply, temperature and process ranges (`crossings/ormflux_crossings.toml`), written to `doc/crossings.rst` |
 | `make layout-png` | the comparator's layout as `doc/ormflux_comparator_layout.png` (KLayout through `$PYTHON_EXE`, `tools/layout_png.py`) |
-| `make model-record` | the model bench at the three corners, then the real-number model over 20 currents from 200 pA to 2 uA in each range and the energy per sample at 1, 10 and 100 samples per second, written to `doc/model_record.rst` |
+| `make model-record` | the model, power and supply benches at the three corners, then the real-number model over 20 currents from 200 pA to 2 uA in each range and the energy per sample at 1, 10 and 100 samples per second (the channel while EN is high, the logic and VDDL's charge while PWR is high, the whole IP's sleep current otherwise), written to `doc/model_record.rst` |
 | `make model-parameters` | the model's parameters at typical from the model bench, for the logic bench (`tests/cases/model_typical.par`) |
 | `make datasheet` | the datasheet's plots and its table of electrical characteristics from the last `signoff run` and the model record (gnuplot, `tools/datasheet_data.tcl`, `tools/datasheet_table.tcl`) |
-| `make flow` | the stock OpenROAD flow on `ormflux_digital` into `build/flow`, as the `flow` bench runs it |
+| `make flow` | the stock OpenROAD flow on `ormflux_digital` into `build/flow`, as the `flow` bench runs it; `make digital-spice` wraps the flow's own `6_final.cdl` as the subcircuit that the benches hold |
 
 ## Tools
 
@@ -163,11 +193,11 @@ SG13G2 kit under `$PDK_ROOT`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells with their symbols: integrator, comparator, delay, bias, toggle |
+| `xschem/` | leaf cells with their symbols: integrator, comparator, delay, bias, toggle, and the logic's supply switch |
 | `spice/ormflux.spice` | `ormflux_core` and the top `ormflux` |
 | `rtl/` | the counter, the sample control, their top `ormflux_digital` and its d_cosim wrapper, and the real-number model `ormflux_model` |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for `ormflux_digital`, and its timing session |
-| `benches/` | ngspice benches, their Tcl figure scripts and the bench fixtures |
+| `benches/` | ngspice benches, their Tcl figure scripts and command benches, and the bench fixtures (among them the flowed logic set inside a window, `logic_window.spice`) |
 | `tcl/` | the measurement package (edges, periods, pairs, line fit, loop gain and phase margin, step ringing, figures) and the model package (parameters from the channel's runs, the model's error, energy per sample) |
 | `tests/` | tcltest suites, the counter testbench, test cases, the model's parameters at typical for the logic bench |
 | `layout/` | the comparator's Magic script and the step that adds the rhigh implants Magic leaves out |
@@ -175,7 +205,7 @@ SG13G2 kit under `$PDK_ROOT`.
 | `signoff/` | the channel's configuration (kind models), the drawn comparator's (kind analog), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings record |
 | `doc/` | datasheet with its plots, design review table, design notes, crossings and model records, layout picture |
-| `tools/` | set-up script, mismatch breakdown, crossings table, layout picture, the flowed netlist to SPICE, the model record, the datasheet's data and table |
+| `tools/` | set-up script, mismatch breakdown, crossings table, layout picture, the model record, the datasheet's data and table |
 | `Makefile` | netlists, layout, the logic for d_cosim and through the flow, tests, and the records above |
 
 The counter counts PULSE rather than transitions of S. A synchronized sample of
