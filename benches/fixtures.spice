@@ -48,3 +48,32 @@ Isrc VDD OUT {i}
 Rsrc VDD OUT 1G
 Csrc VDD OUT 50f
 .ends ormflux_ibias
+
+* Loads of the logic's clamped outputs: 5 fF and an inverter on its own
+* supply each, as EN sees in the channel
+.subckt ormflux_logic_load IN VDD VSS
+XMP out IN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+XMN out IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XCw IN VSS cparasitic C=5f
+XCout out VSS cparasitic C=2f
+.ends ormflux_logic_load
+
+.subckt ormflux_logic_loads EN RANGE COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5
++ COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE BUSY VDD VSS
+Xen EN VDD VSS ormflux_logic_load
+Xrange RANGE VDD VSS ormflux_logic_load
+Xcount11 COUNT11 VDD VSS ormflux_logic_load
+Xcount10 COUNT10 VDD VSS ormflux_logic_load
+Xcount9 COUNT9 VDD VSS ormflux_logic_load
+Xcount8 COUNT8 VDD VSS ormflux_logic_load
+Xcount7 COUNT7 VDD VSS ormflux_logic_load
+Xcount6 COUNT6 VDD VSS ormflux_logic_load
+Xcount5 COUNT5 VDD VSS ormflux_logic_load
+Xcount4 COUNT4 VDD VSS ormflux_logic_load
+Xcount3 COUNT3 VDD VSS ormflux_logic_load
+Xcount2 COUNT2 VDD VSS ormflux_logic_load
+Xcount1 COUNT1 VDD VSS ormflux_logic_load
+Xcount0 COUNT0 VDD VSS ormflux_logic_load
+Xdone DONE VDD VSS ormflux_logic_load
+Xbusy BUSY VDD VSS ormflux_logic_load
+.ends ormflux_logic_loads

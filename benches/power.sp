@@ -26,28 +26,8 @@ Xlogic clk rst_n pwr_ok sample range_select window1 window0 pulse en range
 + done busy vddl_logic 0 ormflux_digital
 
 * Loads: each clamped output sees 5 fF and an inverter on VDD, as EN does in the channel
-.subckt power_load IN VDD VSS
-XMP out IN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-XMN out IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XCw IN VSS cparasitic C=5f
-XCout out VSS cparasitic C=2f
-.ends power_load
-Xload_en en vload 0 power_load
-Xload_range range vload 0 power_load
-Xload_count11 count11 vload 0 power_load
-Xload_count10 count10 vload 0 power_load
-Xload_count9 count9 vload 0 power_load
-Xload_count8 count8 vload 0 power_load
-Xload_count7 count7 vload 0 power_load
-Xload_count6 count6 vload 0 power_load
-Xload_count5 count5 vload 0 power_load
-Xload_count4 count4 vload 0 power_load
-Xload_count3 count3 vload 0 power_load
-Xload_count2 count2 vload 0 power_load
-Xload_count1 count1 vload 0 power_load
-Xload_count0 count0 vload 0 power_load
-Xload_done done vload 0 power_load
-Xload_busy busy vload 0 power_load
+Xloads en range count11 count10 count9 count8 count7 count6 count5 count4 count3 count2
++ count1 count0 done busy vload 0 ormflux_logic_loads
 
 * The off currents are read from the transient with PWR low, after the
 * operating point, where VDDL sits at the balance of the header's and the

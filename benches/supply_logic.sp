@@ -11,6 +11,8 @@ set num_threads=1
 let vcorner = @rcorner[resistance]
 if vcorner > 1.15
   option gminsteps=0
+else
+  option noopiter
 end
 save v(vdd) v(en) v(busy) v(count3) i(vmeter)
 tran 1n 0.75u 0 10n
