@@ -612,10 +612,14 @@ than reading a wrong droop. ``.nodeset`` in place of ``.ic`` let the latches
 fall back to reset. The operating point with the latches set took about
 330 s of CPU at fast_hot by gmin stepping and 117 s by source stepping, which
 fails at slow_cold, so the deck picks source stepping from the corner's
-supply (typical and fast_hot). At slow_cold the run still takes about 300 s
-of CPU in CI, most of it the operating point. Starting the transient from the
-``.ic`` levels without an operating point (``uic``) took 152 s and lost the
-window's state, which the deck's check caught. The deck reads one rising
+supply (typical and fast_hot). At slow_cold the run still took 306 s in CI,
+most of it the operating point. Starting the transient from the ``.ic``
+levels without an operating point (``uic``) took 152 s and lost the window's
+state, which the deck's check caught, and so did source stepping with 100
+steps (43 s). Skipping the plain Newton solve that precedes gmin stepping
+(``option noopiter``, which never converges with the flops set) took 116 s
+with the same droop (2.667%), so the decks set it at slow_cold; at typical
+it lost the state with source stepping. The deck reads one rising
 edge: the falling edges, the other cycles of the window and the wake cycles
 before it are not simulated. The supply bench's logic deck
 (``supply_logic.sp``) sets the same state from the shared fixture
@@ -644,9 +648,11 @@ samples and the linearity runs took the eight cores for the first 290 s and
 the droop runs started last (spec group 872 s). Listing the benches in
 another order changed nothing (844 s). Moving the supply switch's rows ahead
 of the project's other rows started the droop runs beside the system and
-model runs, and the benches took 635 s (CI run of 7f78b09, 875 s in all).
-The droop run at slow_cold is still the last to end, at 306 s, and the whole
-CI stays about a minute over its budget on the slower machine (pending list).
+model runs, and the benches took 635 s (CI run of 7f78b09, 875 s in all),
+with the droop run at slow_cold the last to end at 306 s. Once that run
+skipped its plain Newton solve (118 s, see "Logic supply switch"), the
+benches took 547 s and the whole CI 751 s (CI run of 78131e6), about 23
+minutes at the 1.8 times of the slower machine.
 
 Power-good and the host's first sample
 --------------------------------------

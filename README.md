@@ -47,7 +47,7 @@ the preamplifier offset, and a pair of periods is free of it.
 
 Every figure below comes from the whole `signoff run signoff/ormflux.toml` and
 `signoff run signoff/ormflux_comparator.toml` of `.ci/run` on a clean clone
-of commit 7f78b09 (their `build/signoff/*/spec/values.csv` and the run folders
+of commit 78131e6 (their `build/signoff/*/spec/values.csv` and the run folders
 beside them). The channel's benches simulate the integrator, delay, bias,
 toggle and the logic's supply switch as schematics, with the kit's junction
 areas and estimated wire loads, and the comparator extracted from its layout
@@ -138,20 +138,19 @@ the input quad with its dummies, and the tails.
 ![Comparator layout](doc/ormflux_comparator_layout.png)
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
-of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 4598 CPU
-seconds in 875 s of wall time: 105 s for the build and the project's tests,
-752 s for the channel's `signoff run` (635 s of benches, 116 s of planted
-faults) and 18 s for the comparator's. signoff starts the runs in the order
+of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 4492 CPU
+seconds in 751 s of wall time: 90 s for the build and the project's tests,
+650 s for the channel's `signoff run` (547 s of benches, 102 s of planted
+faults) and 11 s for the comparator's. signoff starts the runs in the order
 of the rows that use them, the locked file's first, so the 90 mismatch
-samples and the linearity runs fill the first 290 s, and the longest runs
-follow: power_droop at slow_cold (306 s of wall time, most of it the
-operating point with the flops set), system (250 s), supply (178 s), model
-(108 to 152 s a corner) and power (70 to 94 s a corner). At the 1.8 times
-that the 2.0 GHz Xeon has been slower, every run finishes within a third of
-signoff's 30 minute time-out there (550 s at most), but the whole CI would
-take about 26 minutes against the 25 of its budget, and at 2.5 times the
-droop run at slow_cold and the system run would pass a third of the
-time-out. Both are on the pending list.
+samples (20 s each) and the linearity runs fill the first 300 s, and the
+longest runs follow: system (246 s), power_droop (118 s at slow_cold, 188 s
+at fast_hot), supply (185 s), model (119 to 152 s a corner), flow (103 s)
+and power (79 to 94 s a corner). At the 1.8 times that the 2.0 GHz Xeon has
+been slower, the whole CI would take about 23 minutes there, and every run
+finishes within a third of signoff's 30 minute time-out (443 s at most). At
+2.5 times the system run would take about 615 s, just over a third; it is on
+the pending list.
 
 ## Use
 
