@@ -97,6 +97,13 @@ let half = v(vdd)[0] / 2
 let read = 268.5u
 let last = length(time) - 1
 
+* A failed measure keeps its old value, so each starts at -1 and every one
+* is checked below
+let pwr_ok_rise = -1
+let done_read = -1
+let en_read = -1
+let unread = 0
+
 * power-up: pwr_ok before the synchronizer's first edge
 meas tran pwr_ok_rise when v(pwr_ok)=$&half rise=1
 
@@ -104,7 +111,11 @@ meas tran pwr_ok_rise when v(pwr_ok)=$&half rise=1
 let count = 0
 let weight = 1
 foreach bit count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
+  let level = -1
   meas tran level find v($bit) at=$&read
+  if level lt -0.5
+    let unread = unread + 1
+  end
   let count = count + weight * (level gt half)
   let weight = 2 * weight
 end
@@ -122,6 +133,10 @@ if v(pwr_ok)[last] gt 0.1 * v(vdd)[0]
   let outputs_off = 0
 end
 
+if pwr_ok_rise lt 0 or done_read lt -0.5 or en_read lt -0.5 or unread gt 0
+  echo "system: a measure found nothing"
+  let count = -1
+end
 if pwr_ok_rise > 2.2u
   echo "system: pwr_ok rose at $&pwr_ok_rise s, after the host's sequence assumes"
   let count = -1
