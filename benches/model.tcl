@@ -22,11 +22,6 @@ proc run_model {parameterFile current range stop edgesFile} {
 if {[catch {
     set run [bench_env]
     set vdd [dict get $run vdd]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-            error "$name does not name a readable file"
-        }
-    }
     cd [dict get $run dir]
     set gap 0.30
 
