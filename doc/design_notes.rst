@@ -666,6 +666,21 @@ edge after the reset and ran no sample until they were moved (the system
 bench printed "the sample never ended", count -1); the logic bench's case of
 a reset in the middle of a window now waits three edges.
 
+Logic: pwr_ok in the flow and the logic bench
+---------------------------------------------
+
+The first flow with pwr_ok stopped at check_setup, because the new input had
+no input delay. The constraints now give pwr_ok the same driving cell, zero
+input delay and false path as rst_n. The logic bench models a power cycle by
+forcing every flop and the reset gate's output to unknown while the supply
+is off; Icarus refused to force the gate's output while it was declared
+``logic`` with a continuous assign, so it is a ``wire``. The bench first
+expected RANGE at 0 after a power-up with range_select high, but RANGE
+follows range_select while the logic is idle, so that check now covers en,
+busy, done and count. While the delay block's Schmitt trigger was sized, a
+DC sweep gave the same trip for every variant, which a hysteretic circuit
+cannot do, so its trips were read from transient ramps instead.
+
 The flowed netlist from the flow's CDL
 --------------------------------------
 
