@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ormflux_integrator ormflux_comparator ormflux_delay ormflux_bias ormflux_toggle ormflux_power
+CELLS := ormflux_integrator ormflux_comparator ormflux_delay ormflux_bias ormflux_bias_leg ormflux_en_or ormflux_toggle ormflux_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/ormflux.toml
 
@@ -74,7 +74,7 @@ clean:
 BREAKDOWN_GROUPS := all integrator preamp second swaps sense bias delay
 BREAKDOWN_SAMPLES := 10
 
-.PHONY: mismatch-breakdown crossings
+.PHONY: mismatch-breakdown crossings column-record
 mismatch-breakdown: netlists
 	rm -rf build/breakdown
 	for group in $(BREAKDOWN_GROUPS); do \
@@ -90,13 +90,22 @@ crossings: all
 	signoff run crossings/ormflux_crossings.toml; \
 	tclsh tools/crossings_table.tcl build/signoff/ormflux_crossings $$(git rev-parse --short HEAD) > doc/crossings.rst
 
+# Four-channel count as transistors at typical, outside CI: about 40 minutes
+# of CPU, so it runs alone
+COLUMN_RECORD := build/column-record
+column-record: all
+	rm -rf $(COLUMN_RECORD)
+	signoff sim records/ormflux_column_record.toml column_count --corner typical --out $(COLUMN_RECORD) \
+	  | tee $(COLUMN_RECORD).log
+	@grep -q '^column_count typical: .*count_ratio3=' $(COLUMN_RECORD).log || { echo "column-record: no counts"; exit 1; }
+
 # Logic
 # The kit's clock-gating cell is taken alone from its Verilog models, because
 # Icarus warns about the edge-sensitive ifnone paths of many other cells.
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 DIGITAL_RTL := rtl/ormflux_digital.sv rtl/ormflux_control.sv rtl/ormflux_counter.sv
 
-cosim: build/cosim/ormflux_digital_cosim.vvp
+cosim: build/cosim/ormflux_digital_cosim.vvp build/cosim/ormflux_column_cosim.vvp
 
 build/logic/sg13g2_lgcp_1.v: $(KIT_VERILOG)/sg13g2_stdcell.v
 	@mkdir -p build/logic
@@ -107,6 +116,11 @@ build/cosim/ormflux_digital_cosim.vvp: rtl/ormflux_digital_cosim.sv $(DIGITAL_RT
   build/logic/sg13g2_lgcp_1.v $(KIT_VERILOG)/sg13g2_udp.v
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -Wno-timescale -s ormflux_digital_cosim -o $@ $^
+
+build/cosim/ormflux_column_cosim.vvp: rtl/ormflux_column_cosim.sv $(DIGITAL_RTL) \
+  build/logic/sg13g2_lgcp_1.v $(KIT_VERILOG)/sg13g2_udp.v
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -s ormflux_column_cosim -o $@ $^
 
 # Flow
 # The stock OpenROAD flow on ormflux_digital as the flow bench runs it, and

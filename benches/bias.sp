@@ -1,4 +1,4 @@
-* ormflux bias block start-up from zero, diode loads as in the comparator and delay
+* ormflux bias block start-up from zero with one output leg, diode loads as in the comparator and delay
 
 .include $ROOT/benches/fixtures.spice
 
@@ -6,7 +6,8 @@ Vdd vdd 0 {vdd}
 Vfix vfix 0 {vdd}
 
 Xen en 0 ormflux_step v0=0 v1={vdd} td=1u
-Xdut en icmp idly ready vdd 0 ormflux_bias
+Xdut en pg ready vdd 0 ormflux_bias
+Xleg pg icmp idly vdd 0 ormflux_bias_leg
 
 * loads: diode-connected NMOS of the comparator and the delay
 Vcmp icmp dcmp 0

@@ -7,7 +7,8 @@ Vfix vfix 0 {vdd}
 
 * bias block as in the channel, on its own supply so that i(vdd) is the delay block's
 Xen en 0 ormflux_step v0=0 v1={vdd} td=100n
-Xbias en icmp idly ready vfix 0 ormflux_bias
+Xbias en pg ready vfix 0 ormflux_bias
+Xleg pg icmp idly vfix 0 ormflux_bias_leg
 XCWcmp icmp 0 cparasitic C=5f
 XCWdly idly 0 cparasitic C=5f
 XCWready ready 0 cparasitic C=3f

@@ -12,7 +12,8 @@ Xrst rst VSS ormflux_step v0=0 v1=0
 Xrstb rstb VSS ormflux_step v0={vdd} v1={vdd}
 Rforce FORCE meter 1k
 Vmeter meter PD 0
-Xbias en icmp idly ready VDD VSS ormflux_bias
+Xbias en pg ready VDD VSS ormflux_bias
+Xleg pg icmp idly VDD VSS ormflux_bias_leg
 Xint PD vref rst rstb range VDD VSS ormflux_integrator
 Xcmp PD vref s sb icmp en out VDD VSS ormflux_comparator
 XLP next out VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

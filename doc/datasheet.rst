@@ -280,6 +280,130 @@ logic's currents during the sample take most of it at every corner. The
 active current of the ``active_current`` row (7.71 uA at typical) is the
 channel's 4.63 uA at 50 nA and the logic's 3.08 uA on VDDL added together.
 
+Column of four channels
+-----------------------
+
+``ormflux_column`` holds four channels on one bias block, for a wrist monitor
+that reads green, red and infrared photodiodes (or several green ones) at
+once. Each channel keeps its own integrator, comparator, delay, toggle and
+supply switch, and its own logic, so it converts as the single channel does.
+The bias block's output legs (``ormflux_bias_leg``, one IBIAS_CMP and one
+IBIAS_DLY leg from its gate line PG) sit beside it, one for each channel, and
+the currents travel the column's length to the channels. A reset in one
+channel reaches PG only through its own leg's gate to drain capacitance. The
+bias block's EN is the OR of the four clamped en lines (``ormflux_en_or``, on
+VDD), so no channel loses its bias while another's window is open. The four
+logics share clk, rst_n, PWR, sample and window_select and run in lockstep,
+and each has its own range_select.
+
+::
+
+                 +----------------------------+
+     EN0..EN3 -->| ormflux_en_or (NOR4, inv.) |--> EN
+                 +----------------------------+     |
+                 +----------------------------+     v
+                 | ormflux_bias: beta mult.,  |<-- EN       READY to the four delays
+                 | start-up, clamps, READY    |------------------------------------>
+                 +-------------+--------------+
+                               | PG
+          +--------------+-----+--------+--------------+
+          v              v              v              v
+      bias_leg 0     bias_leg 1     bias_leg 2     bias_leg 3
+          | IBIAS_CMP0,  | IBIAS_CMP1,  |              |
+          | IBIAS_DLY0   | IBIAS_DLY1   |              |
+          v              v              v              v
+     ormflux_core 0 ormflux_core 1 ormflux_core 2 ormflux_core 3  <-- PDk, VREF
+     ormflux_power 0 ...                          ormflux_power 3 <-- PWR
+     ormflux_digital 0 ...                      ormflux_digital 3 <-- clk, sample, ...
+
+The pins of ``ormflux_column`` are those of four channels with one VREF and
+one PWR. For channel k (0 to 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, shared
+   * - VREF
+     - analog in
+     - shared threshold, VDD - 0.30 V, as for one channel
+   * - PWR
+     - digital in
+     - shared, high connects every channel's VDDLk
+   * - PDk
+     - analog
+     - photodiode cathode of channel k
+   * - ENk, RANGEk, COUNTk_11 to COUNTk_0, DONEk, BUSYk
+     - clamped
+     - channel k's logic outputs, held at 0 by its own switch while PWR is low
+   * - PULSEk, Sk
+     - digital out
+     - channel k's reset pulse train and polarity
+   * - VDDLk, PWR_OKk
+     - out
+     - channel k's logic supply and power-good
+
+The column's rows, from ``signoff sim`` runs of ``signoff/ormflux.toml`` on
+the schematics (comparator extracted), bias legs, enable OR and supply
+switches as schematics with estimated wire loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Aim
+   * - Bias start-up, four legs, every IBIAS_CMP within 1%
+     - 0.440 us
+     - 0.721 us
+     - 0.294 us
+     - 1 us
+     -
+   * - READY after EN, four delay inputs
+     - 0.568 us
+     - 0.970 us
+     - 0.323 us
+     - 1 us
+     -
+   * - Spread of the four legs' currents (nominal devices)
+     - 0%
+     - 0%
+     - 0%
+     - 1%
+     -
+   * - Crosstalk, 10 nA victim, 50 against 1 nA neighbour, times three
+     - 0.0079%
+     -
+     - 0.0021%
+     - 0.1%
+     -
+   * - Power-down, whole column, logics off
+     -
+     -
+     - 115.3 nA (28.8 nA a channel)
+     - 400 nA
+     - 160 nA
+   * - Active current at 50 nA a channel, logics counting at 2 MHz
+     - 28.8 uA (7.20 uA a channel)
+     -
+     -
+     - 40 uA
+     - 28 uA, missed
+
+Sleeping, a channel of the column draws 28.8 nA against 35.6 nA alone,
+because the four share one bias block. Awake, the analog part of the column
+draws 16.5 uA against four single channels' 18.5 uA, and each logic draws
+its own 3.08 uA on the window's busiest clk period. The active aim is missed
+by 0.8 uA on that busiest period and is listed in ``signoff/pending``. The
+four-channel count as transistors is recorded in ``doc/column_record.rst``.
+
 Main curves
 -----------
 

@@ -734,3 +734,48 @@ against 25 ns), the first period at slow_cold (4.24 us against 5 us) and the
 CMFB phase margin at fast_hot and 1.08 V (71.3 deg). The power-down current
 of the whole IP is largest with ff transistors and wcs passives at 70 C
 (35.6 nA), where it equals the fast_hot figure.
+
+Column: start-up and READY with four legs
+-----------------------------------------
+
+With the bias block's output legs split into ``ormflux_bias_leg``, the single
+channel is the same circuit as before (the ``bias`` bench at typical gave
+0.230 us, 200.34 nA and 96.48 nA, as it did with the legs inside the bias
+block). Four legs put four times their gate capacitance on PG, and the
+column's wiring adds 15 to 60 fF on each current line and 60 fF on READY.
+The ``column_startup`` bench (``signoff sim ... column_startup``, schematic)
+then gives a start-up of 0.440, 0.721 and 0.294 us and READY after 0.568,
+0.970 and 0.323 us at typical, slow_cold and fast_hot, against 0.487 us for
+READY with one leg at typical. READY at slow_cold is within 3% of the 1 us
+row. The timer follows the bias current from PG, as the comparators' own
+settling does, so READY comes later with four legs for the same reason that
+the comparators settle later. A quicker PG would need a stronger start-up
+device, which changes the single channel's wake figures, so it was left for
+the bias block's layout.
+
+Column: crosstalk through the shared bias and VREF
+--------------------------------------------------
+
+The crosstalk deck holds channels 1 and 2 of the column on its own bias part
+(``ormflux_column_bias``), with the two other legs on diode loads, and one
+VREF for the column. The victim's first pair moved by -0.0026% at typical
+and +0.0007% at fast_hot between an aggressor at 50 nA and at 1 nA, which is
+0.0079% and 0.0021% for three neighbours against the 0.1% aim. The pair is
+0.4 ns shorter out of 30.6 us at typical. The first deck ran three victim
+periods (50 us) and took 295 s of CPU at typical, nearly all of it in the
+aggressor's 16 resets. It now stops after the first pair (33 us), about
+225 s a corner.
+
+Column: active current
+----------------------
+
+The column at 50 nA a channel draws 16.5 uA in its analog part (one bias
+block with four legs and the enable OR, four cores) and 12.3 uA for four
+logics counted at one logic's busiest window cycle (3.08 uA), 28.8 uA in
+all against the 28 uA aim and the 40 uA that four channels are allowed.
+A channel alone draws 4.63 uA, so four cores on one bias block save about
+2 uA against four single channels (18.5 uA). The aim is missed by the
+logics' share, which the deck takes at the window's busiest period, and it
+is listed as ``aim_column_active``. The analog deck takes one pulse pair of
+channel 0 after the wake, which is the same current as two pairs in the
+single channel's deck to 0.1%, so the column deck stops at 11.5 us.

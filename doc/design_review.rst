@@ -6,9 +6,8 @@ a second review of the plan added two cases, a review of the first cut and
 the plan's new parts added DR-13 to DR-21, and a review of the landed channel
 and of the plan's power domains, column and sample modes added R3-1 to R3-13.
 The table keeps each finding with its failing case, its severity, the fix and
-the test or run that covers it now. The column of four channels and the
-sample modes are not built yet, so their findings name the part that will
-cover them.
+the test or run that covers it now. The sample modes are not built yet, so
+their findings name the part that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -257,16 +256,25 @@ cover them.
      - Column: the bias block's EN followed one channel's en, so a longer
        window in another channel lost its bias.
      - The bias block's EN is the OR of the four en lines on VDD after the
-       clamps, and the four logics share window_select.
-     - Not built yet: the column's logic bench cases and its power-down and
-       start-up benches.
+       clamps (``ormflux_en_or``, a NOR4 and an inverter of the kit's
+       transistors), and the four logics share window_select.
+     - The ``logic`` bench's column testbench (four ``ormflux_digital``
+       around four models, the bias enable modelled as the OR of the clamped
+       en lines: EN, busy and done in lockstep, the bias enable high from
+       the first EN to the last done, each count checked); project rows
+       ``column_bias_startup``, ``column_ready`` and ``column_leg_spread``
+       at every corner and ``column_powerdown_current`` at fast_hot; fault
+       ``column_legs_crossed`` fails ``column_leg_spread``.
    * - R3-3
      - high
      - Column count deck at typical: about 4100 s of CPU on the slower
        machine, over twice the time-out.
-     - CI runs only the column's start-up, power-down and a two-channel
-       crosstalk deck; the four-channel count is a recorded make target.
-     - Not built yet: the column benches, with their CPU recorded.
+     - CI runs only the column's start-up, power-down, a two-channel
+       crosstalk deck and the active current from short decks; the
+       four-channel count is a recorded make target.
+     - Project rows ``column_crosstalk``, ``column_active_current`` and the
+       start-up and power-down rows, each run's CPU in the README;
+       ``make column-record`` (``doc/column_record.rst``).
    * - R3-4
      - high
      - Up/down ambient count in high range saturated at -4096 and read +508
@@ -288,8 +296,11 @@ cover them.
        aim passes or fails with the window's phase.
      - Low-count aims are written as a count within 1 + 0.15 times the
        ideal, or taken at 10 nA and above.
-     - Not built yet: the column's logic bench and count record. The
-       ``system`` row is taken at 50 nA (85 ideal counts).
+     - The ``logic`` bench's column testbench judges every in-range count
+       as within 1 + 0.15 times the ideal (2 nA to 1 uA, windows of 256 to
+       2048 cycles); ``make column-record`` prints each channel's count
+       against its ideal. The ``system`` row is taken at 50 nA (85 ideal
+       counts).
    * - R3-7
      - low
      - sample left high through a power cycle started a sample by itself on

@@ -6,7 +6,7 @@ package provide ormflux::measure 1.0
 namespace eval ::ormflux::measure {
     namespace export read_table crossings periods pair_means linefit \
         nonlinearity alternates split_pct worst_magnitude settled_pair \
-        wake_figures mismatch_figures dark_error_pct fixture_dark_current reset_edges \
+        wake_figures mismatch_figures crosstalk_figures dark_error_pct fixture_dark_current reset_edges \
         bench_env print_figures tian_loop_gain phase_margin step_ringing \
         open_load_gates read_text write_text tian_table_gains run_deck deck_text
 }
@@ -250,6 +250,30 @@ proc ::ormflux::measure::mismatch_figures {edges} {
         pair_period_us [expr {1e6 * ($first + $second) / 2.0}] \
         alternates [alternates [list $first $second $third $fourth]] \
         split_pct [split_pct $first $second]]
+}
+
+# Crosstalk: the victim's first pair after the wake hold with the aggressor
+# busy against the same with it quiet, and the shift for that many
+# neighbours, each taken to add the same shift
+proc ::ormflux::measure::crosstalk_figures {busyEdges quietEdges neighbours} {
+    if {![string is integer -strict $neighbours] || $neighbours < 1} {
+        error "neighbours must be a whole number of 1 or more, not '$neighbours'"
+    }
+    set pairs {}
+    foreach edges [list $busyEdges $quietEdges] {
+        set list [periods $edges]
+        if {[llength $list] < 2} {
+            error "need two periods after the wake hold, have [llength $list]"
+        }
+        lappend pairs [lindex [pair_means [lrange $list 0 1]] 0]
+    }
+    lassign $pairs busy quiet
+    set shift [expr {100.0 * ($busy - $quiet) / $quiet}]
+    return [dict create \
+        busy_pair_us [expr {1e6 * $busy}] \
+        quiet_pair_us [expr {1e6 * $quiet}] \
+        shift_pct $shift \
+        crosstalk_pct [expr {$neighbours * abs($shift)}]]
 }
 
 # Dark figure: the 200 pA point against the ideal scaled from the bright point,

@@ -84,6 +84,31 @@ test mismatch-3 {four periods fail} -body {
     mismatch_figures {0 1 2 3 4}
 } -returnCodes error -match glob -result {need five periods*}
 
+# Victim's first pair 30 us busy, 30.03 us quiet: shift -0.1%, times three
+test crosstalk-1 {shift of the first pair, times three} -body {
+    set figures [crosstalk_figures {1e-6 16e-6 31e-6 46e-6} {1e-6 16.01e-6 31.03e-6 99e-6} 3]
+    list [near 15.0 [dict get $figures busy_pair_us]] [near 15.015 [dict get $figures quiet_pair_us]] \
+        [near -0.0999001 [dict get $figures shift_pct]] [near 0.2997003 [dict get $figures crosstalk_pct]]
+} -result {1 1 1 1}
+
+test crosstalk-2 {busy and quiet swapped give the same magnitude} -body {
+    set figures [crosstalk_figures {1e-6 16.01e-6 31.03e-6} {1e-6 16e-6 31e-6} 3]
+    list [near 0.1 [dict get $figures shift_pct]] [near 0.3 [dict get $figures crosstalk_pct]]
+} -result {1 1}
+
+test crosstalk-3 {one neighbour is one shift} -body {
+    set figures [crosstalk_figures {1e-6 16e-6 31e-6} {1e-6 16.01e-6 31.03e-6} 1]
+    near 0.0999001 [dict get $figures crosstalk_pct]
+} -result 1
+
+test crosstalk-4 {a victim with one period fails} -body {
+    crosstalk_figures {1e-6 16e-6} {1e-6 16e-6 31e-6} 3
+} -returnCodes error -match glob -result {need two periods*}
+
+test crosstalk-5 {a neighbour count that is no whole number fails} -body {
+    crosstalk_figures {1e-6 16e-6 31e-6} {1e-6 16e-6 31e-6} three
+} -returnCodes error -match glob -result {neighbours must be*}
+
 test dark-1 {5% high and 5% low} -body {
     list [near 5.0 [dark_error_pct 1e5 2100 10e-9 200e-12 0]] \
         [near 5.0 [dark_error_pct 1e5 1900 10e-9 200e-12 0]]

@@ -12,7 +12,7 @@
 package require Tcl 8.6
 
 set groups {
-    all         {ormflux_integrator ormflux_comparator ormflux_delay ormflux_bias ormflux_toggle}
+    all         {ormflux_integrator ormflux_comparator ormflux_delay ormflux_bias ormflux_bias_leg ormflux_toggle}
     integrator  {ormflux_integrator}
     preamp      {ormflux_comparator:XMIN* ormflux_comparator:XMLA ormflux_comparator:XMLB ormflux_comparator:XMTAIL
                  ormflux_comparator:XMBIAS ormflux_comparator:XMC* ormflux_comparator:XRS*
@@ -22,7 +22,7 @@ set groups {
                  ormflux_comparator:XMPASS ormflux_comparator:XMCLAMP}
     swaps       {ormflux_comparator:XMSW* ormflux_comparator:XMIS*}
     sense       {ormflux_comparator:XRS* ormflux_comparator:XCS*}
-    bias        {ormflux_bias}
+    bias        {ormflux_bias ormflux_bias_leg}
     delay       {ormflux_delay ormflux_toggle}
 }
 

@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Beta-multiplier bias with start-up, power-down clamps and ready timer} -300 -360 0 0 0.4 0.4 {}
+T {Beta-multiplier bias with start-up, power-down clamps and ready timer; its output legs are ormflux_bias_leg cells on PG} -300 -360 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -240 0 0 {name=p1 lab=EN}
-C {opin.sym} -300 -210 0 0 {name=p2 lab=IBIAS_CMP}
-C {opin.sym} -300 -180 0 0 {name=p3 lab=IBIAS_DLY}
+C {opin.sym} -300 -210 0 0 {name=p2 lab=PG}
 C {opin.sym} -300 -150 0 0 {name=p4 lab=READY}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -90 0 0 {name=p6 lab=VSS}
@@ -17,7 +16,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=PG}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VN}
-T {mirror unit, matched to the outputs} 30 -60 0 0 0.2 0.2 {}
+T {mirror unit, matched to the output legs} 30 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MP2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 0 0 0 {name=l5 lab=PG}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VDD}
@@ -55,24 +54,6 @@ C {sg13g2_pr/rhigh.sym} 1540 0 0 0 {name=R1 w=0.5e-6 l=94e-6 model=rhigh body=VS
 C {lab_pin.sym} 1540 -30 0 0 {name=l29 lab=RS}
 C {lab_pin.sym} 1540 30 0 0 {name=l30 lab=RB}
 T {sets 200 nA (n UT ln 4 / R)} 1570 -60 0 0 0.2 0.2 {}
-T {current outputs} 0 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPC l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 250 0 0 {name=l31 lab=PG}
-C {lab_pin.sym} 20 250 0 0 {name=l32 lab=VDD}
-C {lab_pin.sym} 20 220 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 20 280 0 0 {name=l34 lab=IBIAS_CMP}
-T {200 nA, copy of MP1} 30 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 250 0 0 {name=MPDA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 250 0 0 {name=l35 lab=PG}
-C {lab_pin.sym} 240 250 0 0 {name=l36 lab=VDD}
-C {lab_pin.sym} 240 220 0 0 {name=l37 lab=VDD}
-C {lab_pin.sym} 240 280 0 0 {name=l38 lab=IDM}
-T {100 nA: two units in series} 250 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 250 0 0 {name=MPDB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 250 0 0 {name=l39 lab=PG}
-C {lab_pin.sym} 460 250 0 0 {name=l40 lab=VDD}
-C {lab_pin.sym} 460 220 0 0 {name=l41 lab=IDM}
-C {lab_pin.sym} 460 280 0 0 {name=l42 lab=IBIAS_DLY}
 T {power-down clamps} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l43 lab=EN}
@@ -209,12 +190,6 @@ C {lab_pin.sym} 880 1280 0 0 {name=l130 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 1250 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1100 1220 0 0 {name=l131 lab=EN_B}
 C {lab_pin.sym} 1100 1280 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1320 1250 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1320 1220 0 0 {name=l133 lab=IBIAS_CMP}
-C {lab_pin.sym} 1320 1280 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1540 1250 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1540 1220 0 0 {name=l135 lab=IBIAS_DLY}
-C {lab_pin.sym} 1540 1280 0 0 {name=l136 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1760 1250 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1760 1220 0 0 {name=l137 lab=READY}
 C {lab_pin.sym} 1760 1280 0 0 {name=l138 lab=VSS}

@@ -87,7 +87,7 @@ run.
 | 200 pA against the ideal, 70 C (stretch) | 22.8% (fast_hot), 6.4% (typical), missed | 5% | | dark |
 | Count against the ideal, 50 nA, one 512-cycle window, host's power sequence, logic in d_cosim behind the switch | 0.949, 81 counts (typical) | 0.85 to 1.15 | | system |
 | Model against the transistors, 2 and 50 nA low, 500 nA high | 0.94% (typical), 0.40% (slow_cold) | 2% | | model |
-| Logic bench failures (196 checks, reset and power-up tests included) | 0 | 0 | | logic |
+| Logic bench failures (374 checks: 196 on one channel, reset and power-up tests included, and 178 on a column of four logics around four models) | 0 | 0 | | logic |
 | Routing violations after the stock flow | 0 | 0 | | flow |
 | Setup slack, slow and fast corner, 5% derate | 48.7 and 49.3 ns | 0 | | flow |
 | Hold slack, slow and fast corner, 5% derate | 0.246 and 0.075 ns | 0 | | flow |
@@ -104,6 +104,28 @@ run.
 | Logic in d_cosim against the exact count | 0 | 0 | | counter |
 | Comparator DRC errors, LVS | 0, match | 0, match | | ormflux_comparator |
 
+The column of four channels (`ormflux_column` in `spice/ormflux.spice`)
+shares one bias block, whose output legs (`ormflux_bias_leg`) sit beside it
+and feed each channel by current, and whose EN is the OR of the four clamped
+en lines (`ormflux_en_or`). Its rows are project rows of the same run, with
+the column's bias part, cores and supply switches as schematics and the
+comparator extracted:
+
+| Figure | Worst (corner) | Limit | Aim | Bench |
+|---|---|---|---|---|
+| Bias start-up, four legs with their channels' loads | 0.721 us (slow_cold) | 1 us | | column_startup |
+| READY after EN, four delay inputs | 0.970 us (slow_cold) | 1 us | | column_startup |
+| Spread of the four legs' currents, nominal devices | 0% | 1% | | column_startup |
+| Crosstalk: 10 nA victim's pair, 50 against 1 nA neighbour, times three | 0.0079% (typical) | 0.1% | | column_crosstalk |
+| Power-down, whole column with its four logics off (28.8 nA a channel) | 115.3 nA (fast_hot) | 400 nA | 160 nA | column_powerdown |
+| Active current at 50 nA a channel, logics at 2 MHz (7.20 uA a channel) | 28.8 uA (typical) | 40 uA | 28 uA, missed | column_active |
+
+The column's limits are four times the specification's where it sets one
+for a channel. The active aim is missed by the logics' share, which is taken
+at the window's busiest clk period, and is on the pending list. The
+four-channel count as transistors runs outside CI (`make column-record`,
+recorded in `doc/column_record.rst`).
+
 The alternation in one mismatch sample (`mismatch`, typical, sample 1, 10 nA,
 low range, extracted comparator) is plotted in the datasheet. Across the 30
 samples the split has a sigma of 4.35% of the period, and the pair carries
@@ -119,7 +141,9 @@ an ordinary window cycle, so the logic's share is on the high side. Running
 the logic from reset into a window as transistors would take about ten
 minutes of CPU.
 
-Seven planted faults are caught in the same run. In the channel: both swap
+Eight planted faults are caught in the same run. In the column: channel 1's
+leg wired to channel 0's IBIAS_CMP line (`column_leg_spread` reads 199.9%
+against 1%). In the channel: both swap
 selects tied (`alternation_short` reads 0 against 0.9), READY tied to EN so
 RST is released at EN (`wake_period_error` 1.42 to 2.25% against 1%), the delay block's resistor
 placed as rhigh in place of rppd (`model_reset_width` 224.2 ns against
@@ -173,6 +197,7 @@ Targets that run outside CI, each with its results recorded in `doc/`:
 | `make crossings` | every block's shortest bench at the crossings of the supply, temperature and process ranges (`crossings/ormflux_crossings.toml`), written to `doc/crossings.rst` |
 | `make layout-png` | the comparator's layout as `doc/ormflux_comparator_layout.png` (KLayout through `$PYTHON_EXE`, `tools/layout_png.py`) |
 | `make model-record` | the model, power and supply benches at the three corners, then the real-number model over 20 currents from 200 pA to 2 uA in each range and the energy per sample at 1, 10 and 100 samples per second (the channel while EN is high, the logic and VDDL's charge while PWR is high, the whole IP's sleep current otherwise), written to `doc/model_record.rst` |
+| `make column-record` | the column of four channels as transistors at typical with its four logics in one d_cosim instance (2, 10 and 30 nA in low range and 500 nA in high range, one 512-cycle window), through `records/ormflux_column_record.toml`, recorded in `doc/column_record.rst` |
 | `make model-parameters` | the model's parameters at typical from the model bench, for the logic bench (`tests/cases/model_typical.par`) |
 | `make datasheet` | the datasheet's plots and its table of electrical characteristics from the last `signoff run` and the model record (gnuplot, `tools/datasheet_data.tcl`, `tools/datasheet_table.tcl`) |
 | `make flow` | the stock OpenROAD flow on `ormflux_digital` into `build/flow`, as the `flow` bench runs it; `make digital-spice` wraps the flow's own `6_final.cdl` as the subcircuit that the benches hold |
@@ -192,8 +217,9 @@ SG13G2 kit under `$PDK_ROOT`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells with their symbols: integrator, comparator, delay, bias, toggle, and the logic's supply switch |
-| `spice/ormflux.spice` | `ormflux_core` and the top `ormflux` |
+| `xschem/` | leaf cells with their symbols: integrator, comparator, delay, bias, bias output leg, the column's enable OR, toggle, and the logic's supply switch |
+| `spice/ormflux.spice` | `ormflux_core`, the top `ormflux`, and the column `ormflux_column` with its bias part `ormflux_column_bias` |
+| `records/` | the configuration and deck of the column's count record, outside CI |
 | `rtl/` | the counter, the sample control, their top `ormflux_digital` and its d_cosim wrapper, and the real-number model `ormflux_model` |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for `ormflux_digital`, and its timing session |
 | `benches/` | ngspice benches, their Tcl figure scripts and command benches, and the bench fixtures (among them the flowed logic set inside a window, `logic_window.spice`) |
