@@ -776,6 +776,7 @@ all against the 28 uA aim and the 40 uA that four channels are allowed.
 A channel alone draws 4.63 uA, so four cores on one bias block save about
 2 uA against four single channels (18.5 uA). The aim is missed by the
 logics' share, which the deck takes at the window's busiest period, and it
-is listed as ``aim_column_active``. The analog deck takes one pulse pair of
-channel 0 after the wake, which is the same current as two pairs in the
-single channel's deck to 0.1%, so the column deck stops at 11.5 us.
+is listed as ``aim_column_active``. The analog deck first took two pulse
+pairs of channel 0 after the wake (19 us, 218 s of CPU at typical) and gave
+16.467 uA; one pair gives 16.465 uA in 126 s, so the deck now stops at
+11.5 us.
