@@ -780,3 +780,45 @@ is listed as ``aim_column_active``. The analog deck first took two pulse
 pairs of channel 0 after the wake (19 us, 218 s of CPU at typical) and gave
 16.467 uA; one pair gives 16.465 uA in 126 s, so the deck now stops at
 11.5 us.
+
+Column: start-up at the crossings
+---------------------------------
+
+``column_startup`` was added to ``crossings/ormflux_crossings.toml`` and run
+alone at each crossing (``signoff sim crossings/ormflux_crossings.toml
+column_startup --corner NAME``, schematic). Every row held. The legs'
+spread was 0% throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (us)
+     - READY (us)
+   * - slow_cold
+     - 0.721
+     - 0.970
+   * - fast_hot_low_supply
+     - 0.344
+     - 0.331
+   * - fast_cold
+     - 0.319
+     - 0.432
+   * - slow_hot
+     - 0.598
+     - 0.697
+   * - sf
+     - 0.444
+     - 0.597
+   * - fs
+     - 0.439
+     - 0.545
+   * - slow_passives_fast
+     - 0.549
+     - 0.629
+   * - fast_passives_slow
+     - 0.348
+     - 0.509
+
+``doc/crossings.rst`` comes from a whole ``make crossings`` and was not
+made again for this bench.
