@@ -822,3 +822,14 @@ spread was 0% throughout.
 
 ``doc/crossings.rst`` comes from a whole ``make crossings`` and was not
 made again for this bench.
+
+Mismatch: one sample stopped on its time step
+---------------------------------------------
+
+With the bias block's legs in a cell of their own, the kit's mismatch draws
+fall on the bias devices in another order, so every sample's bias block
+differs from before. In the CI run of c38d657 one of the 90 samples
+(slow_cold, seed 8) stopped at 65.5 us with "timestep too small" on PD, and
+``pair_period_sigma`` and ``alternation`` had no value. The same deck with a
+100 ns largest step in place of 200 ns ran that sample (pair 16.113 us,
+alternating); ``maxord=2`` did not. The mismatch deck now takes 100 ns.
