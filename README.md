@@ -161,6 +161,16 @@ the input quad with its dummies, and the tails.
 
 ![Comparator layout](doc/ormflux_comparator_layout.png)
 
+The last whole CI run with the column (`bash .ci/run` on a clean clone of
+c38d657, 8 cores of a 2.0 GHz Xeon) took 9782 CPU seconds in 1844 s of wall
+time, over the 25 minutes that the column may take there; it ended SIGNOFF
+FAIL on one mismatch sample that stopped on its time step (mended in the
+mismatch deck, see `doc/design_notes.rst`), with every other row met and all
+eight faults caught. The column's own runs took about 160 s of CPU for
+`column_startup` at three corners, 100 s for `column_powerdown`, 400 s a
+corner for `column_crosstalk` and 390 s for `column_active`. The figures of
+the single channel above come from the earlier run below.
+
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
 of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 4492 CPU
 seconds in 751 s of wall time: 90 s for the build and the project's tests,
