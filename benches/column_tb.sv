@@ -4,29 +4,19 @@
 
 module column_tb;
 
+    `include "ormflux_tb.svh"
+
     localparam int CHANNELS = 4;
-    localparam realtime CLK_PERIOD = 500.0;
 
-    // A pulse this close to a window edge may be counted on either side
-    localparam realtime NEAR = 1.0;
-
-    // Ideal count: I x window / (C_int x gap), nominal values. A reading
-    // may differ from it by one count plus this share of it.
-    localparam real GAP = 0.30;
-    localparam real C_LOW = 0.5e-12;
-    localparam real C_HIGH = 4.0e-12;
+    // A reading may differ from the ideal count by one count plus this
+    // share of it
     localparam real SPREAD = 0.15;
-
-    // pwr_ok rises this long after the supply returns
-    localparam realtime POWER_GOOD_DELAY = 2000.0;
 
     // Simulated time after which the run ends as a failure
     localparam realtime TIME_LIMIT = 20.0e6;
 
     // Host. Every line is shared by the column except range_select, and the
     // host drives them 1 ns after a rising clk edge.
-    logic                clk = 1'b0;
-    logic                clk_running = 1'b0;
     logic                rst_n;
     logic                pwr_ok;
     logic                sample = 1'b0;
@@ -95,40 +85,13 @@ module column_tb;
             .range (range_clamped[i]), .pulse (pulse[i]), .s (s[i])
         );
 
-        // RTL has no supply, so while VDDL is off we force every flop of the
-        // logic and the gate that joins rst_n and pwr_ok to unknown. The flops
-        // are released first, and the gate last, which then falls under pwr_ok
-        // low and clears them as the reset's level does in the circuit.
+        // The supply's cycle, as ORMFLUX_SUPPLY_OFF in ormflux_tb.svh
         always @(negedge vddl) begin
-            force logic_block.reset_in_n = 1'bx;
-            force logic_block.reset_sync = 'x;
-            force logic_block.control.sample_previous = 1'bx;
-            force logic_block.control.busy = 1'bx;
-            force logic_block.control.en = 1'bx;
-            force logic_block.control.range = 1'bx;
-            force logic_block.control.enable = 1'bx;
-            force logic_block.control.cycle = 'x;
-            force logic_block.counter.pulse_gray = 'x;
-            force logic_block.counter.sync_first = 'x;
-            force logic_block.counter.sync_second = 'x;
-            force logic_block.counter.count = 'x;
-            force logic_block.counter.done = 1'bx;
+            `ORMFLUX_SUPPLY_OFF(logic_block)
         end
 
         always @(posedge vddl) begin
-            release logic_block.control.sample_previous;
-            release logic_block.control.busy;
-            release logic_block.control.en;
-            release logic_block.control.range;
-            release logic_block.control.enable;
-            release logic_block.control.cycle;
-            release logic_block.counter.pulse_gray;
-            release logic_block.counter.sync_first;
-            release logic_block.counter.sync_second;
-            release logic_block.counter.count;
-            release logic_block.counter.done;
-            release logic_block.reset_sync;
-            release logic_block.reset_in_n;
+            `ORMFLUX_SUPPLY_RETURN(logic_block)
         end
 
         // Edges
@@ -184,33 +147,6 @@ module column_tb;
 
     initial wake_cycles = lane[0].logic_block.control.WAKE_CYCLES;
 
-    // Clock, stopped low between samples as the host does it
-    always begin
-        wait (clk_running);
-        #(CLK_PERIOD / 2) clk = 1'b1;
-        #(CLK_PERIOD / 2) clk = 1'b0;
-    end
-
-    // Results
-    int passed = 0;
-    int failed = 0;
-
-    task automatic check(input string name, input bit condition, input string detail);
-        if (condition) begin
-            passed++;
-            $display("PASS %s: %s", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
-
-    // A reduction XOR is unknown when any bit is x or z. Icarus 13 can give
-    // $isunknown wrong on a concatenation.
-    function automatic bit any_unknown(input logic [63:0] value);
-        return (^value) === 1'bx;
-    endfunction
-
     function automatic logic [63:0] outputs();
         return {en, range, busy, done, count};
     endfunction
@@ -219,10 +155,6 @@ module column_tb;
         return $sformatf("en=%b range=%b busy=%b done=%b count=%0d,%0d,%0d,%0d bias=%b",
                          en, range, busy, done, count[0], count[1], count[2], count[3],
                          bias_en);
-    endfunction
-
-    function automatic real distance(input real first, input real second);
-        return (first > second) ? first - second : second - first;
     endfunction
 
     function automatic bit uniform(input logic [CHANNELS-1:0] lines);
@@ -253,30 +185,7 @@ module column_tb;
         range_select = ranges;
     endtask
 
-    // Host
-    task automatic start_clock;
-        if (!clk_running) begin
-            clk_running = 1'b1;
-            repeat (4) @(posedge clk);
-        end else begin
-            @(posedge clk);
-        end
-        #1;
-    endtask
-
-    // Called 1 ns after a rising edge, so the clock stops low half a cycle later
-    task automatic stop_clock;
-        clk_running = 1'b0;
-        @(negedge clk);
-    endtask
-
-    // The synchronizer releases on the second clk edge after reset and the
-    // control takes sample from the third. Returns 1 ns after that edge.
-    task automatic wait_ready;
-        clk_running = 1'b1;
-        repeat (3) @(posedge clk);
-        #1;
-    endtask
+    // Host: start_clock, stop_clock and wait_ready in ormflux_tb.svh
 
     // Pulses of one channel in the window (open_time, close_time], and
     // whether one lies within NEAR of either edge

@@ -90,7 +90,8 @@ proc run_logic {parameters} {
         set log [file join $folder $testbench.log]
         file delete $program $log
         set top [file join $root benches $testbench.sv]
-        if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s $testbench -o $program \
+        if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -I [file join $root benches] \
+                        -s $testbench -o $program \
                         $top {*}$sources 2>@1} output]} {
             error "iverilog failed on $testbench:\n$output"
         }

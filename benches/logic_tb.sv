@@ -4,33 +4,22 @@
 
 module logic_tb;
 
-    localparam realtime CLK_PERIOD = 500.0;
+    `include "ormflux_tb.svh"
 
     // The window must open after the first period, which the specification
     // ends within 5 us of EN from 50 nA up in low range
     localparam realtime FIRST_PERIOD_LIMIT = 5000.0;
     localparam real FIRST_PERIOD_CURRENT = 50e-9;
 
-    // A pulse this close to a window edge may be counted on either side
-    localparam realtime NEAR = 1.0;
-
-    // Ideal count: I x window / (C_int x gap), nominal values
-    localparam real GAP = 0.30;
-    localparam real C_LOW = 0.5e-12;
-    localparam real C_HIGH = 4.0e-12;
+    // A count may lie within this share of the ideal
     localparam real GAIN_MIN = 0.8;
     localparam real GAIN_MAX = 1.2;
-
-    // pwr_ok rises this long after the supply returns
-    localparam realtime POWER_GOOD_DELAY = 2000.0;
 
     // Simulated time after which the run ends as a failure
     localparam realtime TIME_LIMIT = 50.0e6;
 
     // Host and channel. The host's logic drives sample, range_select and
     // window_select 1 ns after a rising clk edge, as its flops would.
-    logic        clk = 1'b0;
-    logic        clk_running = 1'b0;
     logic        rst_n;
     logic        pwr_ok = 1'b1;
     logic        sample = 1'b0;
@@ -67,87 +56,25 @@ module logic_tb;
 
     initial wake_cycles = dut.control.WAKE_CYCLES;
 
-    // Clock, stopped low between samples as the host does it
-    always begin
-        wait (clk_running);
-        #(CLK_PERIOD / 2) clk = 1'b1;
-        #(CLK_PERIOD / 2) clk = 1'b0;
-    end
-
-    // Results
-    int passed = 0;
-    int failed = 0;
-
-    task automatic check(input string name, input bit condition, input string detail);
-        if (condition) begin
-            passed++;
-            $display("PASS %s: %s", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
-
-    // Icarus 13 can give $isunknown wrong on a concatenation, so we test
-    // with a reduction XOR, which is unknown when any bit is x or z.
-    function automatic bit any_unknown(input logic [15:0] value);
-        return (^value) === 1'bx;
-    endfunction
-
     function automatic logic [15:0] outputs();
         return {en, range, busy, done, count};
-    endfunction
-
-    function automatic realtime distance(input realtime first, input realtime second);
-        return (first > second) ? first - second : second - first;
     endfunction
 
     function automatic string show();
         return $sformatf("en=%b range=%b busy=%b done=%b count=%0d", en, range, busy, done, count);
     endfunction
 
-    // Supply
-    //
-    // RTL has no supply, so while VDDL is off the testbench forces every flop
-    // of the logic, and the gate that joins rst_n and pwr_ok, to unknown.
-    // Releasing them is the supply's return. The gate then resolves to 0
-    // under pwr_ok low, and that fall clears the flops as the level of the
-    // reset does in the circuit. The clock gate's latch takes the unknown
-    // from its enable.
+    // Supply: see ORMFLUX_SUPPLY_OFF in ormflux_tb.svh
     logic supply_on = 1'b1;
     logic powered_up = 1'b0;
 
     task automatic supply_off;
         supply_on = 1'b0;
-        force dut.reset_in_n = 1'bx;
-        force dut.reset_sync = 'x;
-        force dut.control.sample_previous = 1'bx;
-        force dut.control.busy = 1'bx;
-        force dut.control.en = 1'bx;
-        force dut.control.range = 1'bx;
-        force dut.control.enable = 1'bx;
-        force dut.control.cycle = 'x;
-        force dut.counter.pulse_gray = 'x;
-        force dut.counter.sync_first = 'x;
-        force dut.counter.sync_second = 'x;
-        force dut.counter.count = 'x;
-        force dut.counter.done = 1'bx;
+        `ORMFLUX_SUPPLY_OFF(dut)
     endtask
 
     task automatic supply_return;
-        release dut.control.sample_previous;
-        release dut.control.busy;
-        release dut.control.en;
-        release dut.control.range;
-        release dut.control.enable;
-        release dut.control.cycle;
-        release dut.counter.pulse_gray;
-        release dut.counter.sync_first;
-        release dut.counter.sync_second;
-        release dut.counter.count;
-        release dut.counter.done;
-        release dut.reset_sync;
-        release dut.reset_in_n;
+        `ORMFLUX_SUPPLY_RETURN(dut)
     endtask
 
     // Unknown outputs, while the supply is on
@@ -206,22 +133,7 @@ module logic_tb;
 
     always @(posedge pulse) pulse_edges.push_back($realtime);
 
-    // Host
-    task automatic start_clock;
-        if (!clk_running) begin
-            clk_running = 1'b1;
-            repeat (4) @(posedge clk);
-        end else begin
-            @(posedge clk);
-        end
-        #1;
-    endtask
-
-    // Called 1 ns after a rising edge, so the clock stops low half a cycle later
-    task automatic stop_clock;
-        clk_running = 1'b0;
-        @(negedge clk);
-    endtask
+    // Host: start_clock, stop_clock and wait_ready in ormflux_tb.svh
 
     // One sample, called 1 ns after a rising clk edge with the clock
     // running. The host raises sample for one cycle (or holds it), and the
@@ -335,8 +247,6 @@ module logic_tb;
                             (open_time - en_time) / 1000.0));
     endtask
 
-    // Sleep with the clock stopped. Called 1 ns after a rising edge, it
-    // returns likewise.
     // A sample taken and run the given number of cycles into its window
     task automatic enter_window(input logic range_value, input logic [1:0] window_value,
                                 input real current, input int cycles);
@@ -349,6 +259,8 @@ module logic_tb;
         repeat (wake_cycles + 1 + cycles) @(posedge clk);
     endtask
 
+    // Sleep with the clock stopped. Called 1 ns after a rising edge, it
+    // returns likewise.
     task automatic sleep(input string label, input realtime duration);
         logic [15:0] held;
         stop_clock();
@@ -388,15 +300,6 @@ module logic_tb;
         supply_on = 1'b1;
         powered_up = 1'b1;
         #(POWER_GOOD_DELAY) pwr_ok = 1'b1;
-    endtask
-
-    // The host's wait after pwr_ok: the synchronizer releases on the second
-    // clk edge and the control takes sample from the third, so sample may
-    // rise after that edge. Returns 1 ns after the third edge.
-    task automatic wait_power_good;
-        clk_running = 1'b1;
-        repeat (3) @(posedge clk);
-        #1;
     endtask
 
     initial begin
@@ -464,7 +367,7 @@ module logic_tb;
         power_cycle("power cycle in sleep", 20000.0);
         check("power cycle in sleep: rst_n high, outputs at zero as pwr_ok rises",
               outputs() === 16'd0 && rst_n === 1'b1, show());
-        wait_power_good();
+        wait_ready();
         check("power cycle in sleep: idle after power-up", outputs() === 16'd0, show());
         run_sample("after power cycle in sleep low 50 nA 512", 1'b0, 2'd1, 50e-9, IN_RANGE);
 
@@ -472,7 +375,7 @@ module logic_tb;
         // clock running: nothing starts until sample has been low
         run_sample("held high 200 nA 256", 1'b1, 2'd0, 200e-9, IN_RANGE, 1'b0, 1'b1);
         power_cycle("power cycle with sample high", 10000.0);
-        wait_power_good();
+        wait_ready();
         check("power cycle with sample high: idle after power-up",
               {en, busy, done, count} === 15'd0 && sample === 1'b1, show());
         en_before_power = en_toggles;
@@ -491,7 +394,7 @@ module logic_tb;
         power_cycle("PWR falling in a window", 10000.0);
         check("PWR falling in a window: no pulse while off", pulse_edges.size() == 0,
               $sformatf("%0d pulses", pulse_edges.size()));
-        wait_power_good();
+        wait_ready();
         check("PWR falling in a window: idle after power-up", outputs() === 16'd0, show());
         run_sample("after PWR falling in a window low 30 nA 512", 1'b0, 2'd1, 30e-9, IN_RANGE);
 
