@@ -94,10 +94,14 @@ crossings: all
 # of CPU, so it runs alone
 COLUMN_RECORD := build/column-record
 column-record: all
-	rm -rf $(COLUMN_RECORD)
-	signoff sim records/ormflux_column_record.toml column_count --corner typical --out $(COLUMN_RECORD) \
-	  | tee $(COLUMN_RECORD).log
-	@grep -q '^column_count typical: .*count_ratio3=' $(COLUMN_RECORD).log || { echo "column-record: no counts"; exit 1; }
+	rm -rf $(COLUMN_RECORD) $(COLUMN_RECORD).log $(COLUMN_RECORD).cpu
+	bash -c 'TIMEFORMAT="%U %S"; { time signoff sim records/ormflux_column_record.toml column_count \
+	  --corner typical --out $(COLUMN_RECORD) > $(COLUMN_RECORD).log ; } 2> $(COLUMN_RECORD).cpu'
+	cat $(COLUMN_RECORD).log
+	tclsh tools/column_record.tcl $(COLUMN_RECORD).log \
+	  "the run of records/ormflux_column_record.toml at commit $$(git describe --always --dirty)" \
+	  $$(awk '{print $$1 + $$2}' $(COLUMN_RECORD).cpu) > $(COLUMN_RECORD).rst
+	cp $(COLUMN_RECORD).rst doc/column_record.rst
 
 # Logic
 # The kit's clock-gating cell is taken alone from its Verilog models, because

@@ -833,3 +833,47 @@ differs from before. In the CI run of c38d657 one of the 90 samples
 ``pair_period_sigma`` and ``alternation`` had no value. The same deck with a
 100 ns largest step in place of 200 ns ran that sample (pair 16.113 us,
 alternating); ``maxord=2`` did not. The mismatch deck now takes 100 ns.
+
+CI wall time with the column
+----------------------------
+
+The whole CI of 2db2b00 (``bash .ci/run`` on a clean clone with an empty
+HOME, 8 cores of a 2.45 GHz EPYC, with ``make column-record`` running beside
+it on one core) took 4652 CPU s and 879 s of wall time: 114 s for the build
+and tests, 642 s for the channel's rows and 111 s for its faults. Read from
+the run folders' times, the channel's runs start in row order, so the 90
+mismatch samples and the six linearity runs fill the first 312 s, the
+system run follows from 330 to 570 s, and the tail was the project's
+``power_droop`` at fast_hot, which started at 475 s behind the column's rows
+and ended at 640 s. ``column_active`` (226 s) ran ``supply_logic.sp`` (about
+155 s) a second time, after the ``supply`` bench had run the same deck at the
+same corner, and the delay fault ran the model bench (110 s) where the delay
+bench (5 s a corner) reads the same fault.
+
+Four changes, none to a circuit or a limit:
+
+- The ``supply`` bench sums the column's active current too, from
+  ``column_supply.sp`` and four times its one run of the logic deck; the
+  ``column_active`` bench is gone and its two rows read
+  ``supply.column_active_ua``. The supply bench at typical gives the same
+  figures as the two benches did (7.7127 uA, 28.796 uA).
+- The supply switch's rows come first among the project's rows, then the
+  column's with crosstalk first, so the longest project runs start first.
+- The mismatch deck ends at 87 us in place of 95 us. The sixth falling edge
+  of RST, the last that the figures read, came at 82.7 us at the latest in
+  the 90 samples (slow_cold, sample 23). The 30 slow_cold samples rerun at
+  87 us gave figures identical to those at 95 us.
+- Fault ``delay_resistor_rhigh`` aims at ``reset_width`` (delay bench, every
+  corner): 224.28 ns at typical, run alone. The row ``model_reset_width``,
+  which only served the fault, is dropped; ``channel_reset_width`` holds the
+  same figure with the same limits at every corner.
+
+The whole CI of cc012d9 on the same machine, again with the column record
+beside it, took 4824 CPU s and 825 s of wall time: 93 s for the build and
+tests, 652 s for the channel's rows, 68 s for its faults and 12 s for the
+comparator, and both configurations ended SIGNOFF PASS. Its runs were slower
+than those of the first run (the system run 298 s against 240 s, the model
+bench 419 against 342 s of CPU for the same decks), so the machine's speed
+moved by about a fifth between the two; the rows ended at 651 s behind the
+system run (342 to 640 s) and the column's crosstalk (ending at 639 s).
+The faults now end with the swap fault's four mismatch samples (68 s).

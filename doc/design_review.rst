@@ -353,7 +353,6 @@ their findings name the part that will cover them.
        comparator's regenerative stage recovers within the reset (at
        slow_cold it had held RST for 88 ns). The delay bench takes IBIAS_DLY
        and READY from the bias block.
-     - Project row ``channel_reset_width`` (model bench, every corner),
-       ``reset_width`` (delay bench, every corner) and
-       ``model_reset_width`` (typical, where fault ``delay_resistor_rhigh``
-       aims).
+     - Project rows ``channel_reset_width`` (model bench, every corner)
+       and ``reset_width`` (delay bench, every corner, where fault
+       ``delay_resistor_rhigh`` aims).

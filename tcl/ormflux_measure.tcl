@@ -6,7 +6,7 @@ package provide ormflux::measure 1.0
 namespace eval ::ormflux::measure {
     namespace export read_table crossings periods pair_means linefit \
         nonlinearity alternates split_pct worst_magnitude settled_pair \
-        wake_figures mismatch_figures crosstalk_figures dark_error_pct fixture_dark_current reset_edges \
+        wake_figures mismatch_figures crosstalk_figures count_within dark_error_pct fixture_dark_current reset_edges \
         bench_env print_figures tian_loop_gain phase_margin step_ringing \
         open_load_gates read_text write_text tian_table_gains run_deck deck_text
 }
@@ -274,6 +274,22 @@ proc ::ormflux::measure::crosstalk_figures {busyEdges quietEdges neighbours} {
         quiet_pair_us [expr {1e6 * $quiet}] \
         shift_pct $shift \
         crosstalk_pct [expr {$neighbours * abs($shift)}]]
+}
+
+# A count against its ideal, I x window / (C_int x gap): within when it lies
+# no further from the ideal than one count plus SPREAD of the ideal, so a
+# low count is judged by the pulse that a window may gain or lose at its
+# edges
+proc ::ormflux::measure::count_within {count ideal spread} {
+    foreach {name value} [list count $count ideal $ideal spread $spread] {
+        if {![string is double -strict $value]} {
+            error "$name must be a number, not '$value'"
+        }
+    }
+    if {$count < 0 || $ideal <= 0 || $spread < 0} {
+        error "count $count, ideal $ideal and spread $spread must not be negative, and the ideal above 0"
+    }
+    return [expr {abs($count - $ideal) <= 1.0 + $spread * $ideal}]
 }
 
 # Dark figure: the 200 pA point against the ideal scaled from the bright point,

@@ -85,6 +85,23 @@ test mismatch-3 {four periods fail} -body {
 } -returnCodes error -match glob -result {need five periods*}
 
 # Victim's first pair 30 us busy, 30.03 us quiet: shift -0.1%, times three
+test count-within-1 {a count one pulse and 15% from the ideal is within} -body {
+    list [count_within 20 17.07 0.15] [count_within 14 17.07 0.15] [count_within 4 3.413 0.15]
+} -result {1 1 1}
+
+test count-within-2 {a count past the band on either side, or doubled, is not} -body {
+    list [count_within 21 17.07 0.15] [count_within 13 17.07 0.15] [count_within 34 17.07 0.15] \
+        [count_within 17 34.14 0.15]
+} -result {0 0 0 0}
+
+test count-within-3 {a count that was not read fails} -body {
+    count_within -1 17.07 0.15
+} -returnCodes error -match glob -result {*must not be negative*}
+
+test count-within-4 {a garbled count fails} -body {
+    count_within 1x7 17.07 0.15
+} -returnCodes error -result {count must be a number, not '1x7'}
+
 test crosstalk-1 {shift of the first pair, times three} -body {
     set figures [crosstalk_figures {1e-6 16e-6 31e-6 46e-6} {1e-6 16.01e-6 31.03e-6 99e-6} 3]
     list [near 15.0 [dict get $figures busy_pair_us]] [near 15.015 [dict get $figures quiet_pair_us]] \

@@ -118,7 +118,7 @@ comparator extracted:
 | Spread of the four legs' currents, nominal devices | 0% | 1% | | column_startup |
 | Crosstalk: 10 nA victim's pair, 50 against 1 nA neighbour, times three | 0.0079% (typical) | 0.1% | | column_crosstalk |
 | Power-down, whole column with its four logics off (28.8 nA a channel) | 115.3 nA (fast_hot) | 400 nA | 160 nA | column_powerdown |
-| Active current at 50 nA a channel, logics at 2 MHz (7.20 uA a channel) | 28.8 uA (typical) | 40 uA | 28 uA, missed | column_active |
+| Active current at 50 nA a channel, logics at 2 MHz (7.20 uA a channel) | 28.8 uA (typical) | 40 uA | 28 uA, missed | supply |
 
 The column's limits are four times the specification's where it sets one
 for a channel. The active aim is missed by the logics' share, which is taken
@@ -139,16 +139,18 @@ over the CLK period of the window's busiest edge, where the cycle counter
 carries from 15 to 16 and the count from 7 to 8. That period draws more than
 an ordinary window cycle, so the logic's share is on the high side. Running
 the logic from reset into a window as transistors would take about ten
-minutes of CPU.
+minutes of CPU. The same bench sums the column's active current from the
+column's analog deck (`benches/column_supply.sp`, one pulse pair of four
+channels at 50 nA) and four times the one logic run.
 
-Eight planted faults are caught in the same run. In the column: channel 1's
-leg wired to channel 0's IBIAS_CMP line (`column_leg_spread` reads 199.9%
-against 1%). In the channel: both swap
+Eight planted faults are caught in the same run (figures of the CI run of
+cc012d9). In the column: channel 1's leg wired to channel 0's IBIAS_CMP line
+(`column_leg_spread` reads 199.9% against 1%). In the channel: both swap
 selects tied (`alternation_short` reads 0 against 0.9), READY tied to EN so
-RST is released at EN (`wake_period_error` 1.42 to 2.25% against 1%), the delay block's resistor
-placed as rhigh in place of rppd (`model_reset_width` 224.2 ns against
-25 to 60 ns), a wrong Gray decode in the counter (the logic bench fails 31
-checks), and
+RST is released at EN (`wake_period_error` 1.51 to 2.25% against 1%), the
+delay block's resistor placed as rhigh in place of rppd (`reset_width` on
+the delay bench 154.7 to 329.2 ns against 25 to 60 ns), a wrong Gray decode
+in the counter (the logic bench fails 83 checks of its two testbenches), and
 the supply switch's header gate wired to PWR in place of PWR_B
 (`powerdown_current` 1142 nA against 100 nA). In the comparator: the
 CMFB sense capacitors left out (`cmfb_phase_margin` 31.1 to 36.5 deg against
