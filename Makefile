@@ -205,6 +205,12 @@ datasheet:
 	done
 	for plot in $(DATASHEET_PLOTS); do cp $(DATASHEET_WORK)/$$plot.png doc/$$plot.png || exit 1; done
 	cp $(DATASHEET_WORK)/captions.txt doc/plots/captions.txt
+	$(MAKE) datasheet-table
+
+# The table alone, from the same runs
+.PHONY: datasheet-table
+datasheet-table:
+	mkdir -p $(DATASHEET_WORK)
 	tclsh tools/datasheet_table.tcl "$(DATASHEET_RUN)" "$(DRAWN_CELLS)" \
 	  signoff/ormflux.limits.toml $(DATASHEET_RUNS)/spec/values.csv \
 	  signoff/ormflux.toml $(DATASHEET_RUNS)/spec/values.csv \

@@ -47,7 +47,7 @@ the preamplifier offset, and a pair of periods is free of it.
 
 Every figure below comes from the whole `signoff run signoff/ormflux.toml` and
 `signoff run signoff/ormflux_comparator.toml` of `.ci/run` on a clean clone
-of commit 78131e6 (their `build/signoff/*/spec/values.csv` and the run folders
+of commit cc012d9 (their `build/signoff/*/spec/values.csv` and the run folders
 beside them). The channel's benches simulate the integrator, delay, bias,
 toggle and the logic's supply switch as schematics, with the kit's junction
 areas and estimated wire loads, and the comparator extracted from its layout
@@ -72,7 +72,7 @@ run.
 | Gain, low range (typical 0.943) | 0.880 (slow_cold) | 0.8 to 1.2 | 0.85 to 1.15 | linearity_low |
 | Nonlinearity, high range, 20 nA to 1 uA | 0.53% (slow_cold) | 3% | | linearity_high |
 | Gain, high range (typical 0.981) | 0.884 (slow_cold) | 0.8 to 1.2 | 0.85 to 1.15 | linearity_high |
-| Pair period sigma over mean, 10 nA, 30 samples (typical 0.105%) | 0.121% (fast_hot) | 0.5% | 0.35% | mismatch |
+| Pair period sigma over mean, 10 nA, 30 samples (typical 0.104%) | 0.122% (fast_hot) | 0.5% | 0.35% | mismatch |
 | Samples that alternate | 30 of 30 (every corner) | 90% | | mismatch |
 | Sigma of the split between T1 and T2 (stretch) | 4.35% (typical) | | | mismatch |
 | First period ends after EN, 50 nA | 4.24 us (slow_cold) | 5 us | 4.5 us | wake |
@@ -163,30 +163,28 @@ the input quad with its dummies, and the tails.
 
 ![Comparator layout](doc/ormflux_comparator_layout.png)
 
-The last whole CI run with the column (`bash .ci/run` on a clean clone of
-c38d657, 8 cores of a 2.0 GHz Xeon) took 9782 CPU seconds in 1844 s of wall
-time, over the 25 minutes that the column may take there; it ended SIGNOFF
-FAIL on one mismatch sample that stopped on its time step (mended in the
-mismatch deck, see `doc/design_notes.rst`), with every other row met and all
-eight faults caught. The column's own runs took about 160 s of CPU for
-`column_startup` at three corners, 100 s for `column_powerdown`, 400 s a
-corner for `column_crosstalk` and 390 s for `column_active`. The figures of
-the single channel above come from the earlier run below.
-
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores
-of an AMD EPYC at 2.45 GHz, with the shared lock beside it) took 4492 CPU
-seconds in 751 s of wall time: 90 s for the build and the project's tests,
-650 s for the channel's `signoff run` (547 s of benches, 102 s of planted
-faults) and 11 s for the comparator's. signoff starts the runs in the order
-of the rows that use them, the locked file's first, so the 90 mismatch
-samples (20 s each) and the linearity runs fill the first 300 s, and the
-longest runs follow: system (246 s), power_droop (118 s at slow_cold, 188 s
-at fast_hot), supply (185 s), model (119 to 152 s a corner), flow (103 s)
-and power (79 to 94 s a corner). At the 1.8 times that the 2.0 GHz Xeon has
-been slower, the whole CI would take about 23 minutes there, and every run
-finishes within a third of signoff's 30 minute time-out (443 s at most). At
-2.5 times the system run would take about 615 s, just over a third; it is on
-the pending list.
+The last whole CI run (`bash .ci/run` on a clean clone of cc012d9 with an
+empty HOME, 8 cores of an AMD EPYC at 2.45 GHz, with the shared lock beside
+it and `make column-record` running on one more core) took 4824 CPU seconds
+in 825 s of wall time: 93 s for the build and the project's tests, 652 s for
+the channel's rows, 68 s for its planted faults and 12 s for the
+comparator's `signoff run`. Both ended SIGNOFF PASS. signoff starts the runs
+in the order of the rows that use them, the locked file's first, so the 90
+mismatch samples (23 s each) and the six linearity runs (90 to 105 s) fill
+the first 321 s, and the longest runs follow: system (298 s), supply (285 s:
+20 s for the channel's deck, 83 s for the column's and 182 s for the logic's),
+power_droop (127 s at slow_cold, 219 s at fast_hot), model (122 to 165 s a
+corner), flow (135 s) and power (85 to 114 s a corner). The column's own
+runs took 118 and 109 s for `column_crosstalk` (typical, fast_hot), 61 s for
+`column_powerdown` and 3 to 5 s a corner for `column_startup`, besides the
+column's 83 s inside `supply`. The same decks ran about a fifth faster in
+the CI run of 2db2b00 an hour earlier on the same machine (system 240 s), so
+the machine's own speed moves that much. The 2.0 GHz Xeon has taken 1.8 to
+2.05 times as long as this EPYC, which would make 1485 to 1690 s there
+against the 25 minutes (1500 s) that the whole CI may take; it was not run
+there (`cpu_ci_wall` in `signoff/pending`). At 2.5 times the system run
+would take about 745 s, over the third of signoff's 30 minute time-out that
+a run should keep; it is on the pending list.
 
 ## Use
 
@@ -209,8 +207,9 @@ Targets that run outside CI, each with its results recorded in `doc/`:
 | `make crossings` | every block's shortest bench at the crossings of the supply, temperature and process ranges (`crossings/ormflux_crossings.toml`), written to `doc/crossings.rst` |
 | `make layout-png` | the comparator's layout as `doc/ormflux_comparator_layout.png` (KLayout through `$PYTHON_EXE`, `tools/layout_png.py`) |
 | `make model-record` | the model, power and supply benches at the three corners, then the real-number model over 20 currents from 200 pA to 2 uA in each range and the energy per sample at 1, 10 and 100 samples per second (the channel while EN is high, the logic and VDDL's charge while PWR is high, the whole IP's sleep current otherwise), written to `doc/model_record.rst` |
-| `make column-record` | the column of four channels as transistors at typical with its four logics in one d_cosim instance (2, 10 and 30 nA in low range and 500 nA in high range, one 512-cycle window), through `records/ormflux_column_record.toml`, recorded in `doc/column_record.rst` |
+| `make column-record` | the column of four channels as transistors at typical with its four logics in one d_cosim instance (2, 10 and 30 nA in low range and 500 nA in high range, one 512-cycle window), through `records/ormflux_column_record.toml`, about two hours of CPU on one thread, recorded in `doc/column_record.rst` by `tools/column_record.tcl` |
 | `make model-parameters` | the model's parameters at typical from the model bench, for the logic bench (`tests/cases/model_typical.par`) |
+| `make datasheet-table` | the datasheet's table of electrical characteristics alone, from the last `signoff run` (`tools/datasheet_table.tcl`) |
 | `make datasheet` | the datasheet's plots and its table of electrical characteristics from the last `signoff run` and the model record (gnuplot, `tools/datasheet_data.tcl`, `tools/datasheet_table.tcl`) |
 | `make flow` | the stock OpenROAD flow on `ormflux_digital` into `build/flow`, as the `flow` bench runs it; `make digital-spice` wraps the flow's own `6_final.cdl` as the subcircuit that the benches hold |
 
