@@ -877,3 +877,14 @@ bench 419 against 342 s of CPU for the same decks), so the machine's speed
 moved by about a fifth between the two; the rows ended at 651 s behind the
 system run (342 to 640 s) and the column's crosstalk (ending at 639 s).
 The faults now end with the swap fault's four mismatch samples (68 s).
+
+Column record: run time
+-----------------------
+
+The four-channel count as transistors (``make column-record``) was first
+allowed 120 minutes, and its run at 2db2b00 stopped there after 7058 s of
+CPU without a count. A copy of the deck that stopped at 20 us took 529 s of
+CPU, nearly one accepted time point a nanosecond, since the four channels'
+resets and the four logics' clock edges each force steps of their own, so
+the whole 271 us takes about two hours. The record's run is now allowed
+200 minutes.
