@@ -182,7 +182,10 @@ the CI run of 2db2b00 an hour earlier on the same machine (system 240 s), so
 the machine's own speed moves that much. The 2.0 GHz Xeon has taken 1.8 to
 2.05 times as long as this EPYC, which would make 1485 to 1690 s there
 against the 25 minutes (1500 s) that the whole CI may take; it was not run
-there (`cpu_ci_wall` in `signoff/pending`). At 2.5 times the system run
+there (`cpu_ci_wall` in `signoff/pending`). The whole CI of 24f5049, which
+changes no bench, took 4613 CPU s in 825 s on the same machine with other
+simulations on up to four of its cores, and ended SIGNOFF PASS for both
+configurations with 202 of the project's tests passed. At 2.5 times the system run
 would take about 745 s, over the third of signoff's 30 minute time-out that
 a run should keep; it is on the pending list.
 
