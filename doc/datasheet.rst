@@ -403,7 +403,8 @@ because the four share one bias block. Awake, the analog part of the column
 draws 16.5 uA against four single channels' 18.5 uA, and each logic draws
 its own 3.08 uA on the window's busiest clk period. The active aim is missed
 by 0.8 uA on that busiest period and is listed in ``signoff/pending``. The
-four-channel count as transistors is recorded in ``doc/column_record.rst``.
+four-channel count as transistors (``make column-record``) has not yet
+given a count; it is on the pending list.
 
 Main curves
 -----------

@@ -888,3 +888,20 @@ CPU, nearly one accepted time point a nanosecond, since the four channels'
 resets and the four logics' clock edges each force steps of their own, so
 the whole 271 us takes about two hours. The record's run is now allowed
 200 minutes.
+
+The run with 200 minutes ended after 9341 s of CPU, and the record could not
+be written. Channels 0 and 1 never raised EN or BUSY, so their counts were
+not read, and channels 2 and 3 ended their window with DONE high and a count
+of 0, although channel 3's PULSE was firing from 5.5 us on. A 12 us copy of
+the deck that saved EN, PWR_OK, PULSE and BUSY showed the same start: PWR_OK
+rose on every channel at 0.51 us, EN rose at 4.53 us on channels 2 and 3
+only, and BUSY0 stayed low. The column's d_cosim wrapper
+(``rtl/ormflux_column_cosim.sv``) alone in Icarus, driven with the same
+lines, raises EN and BUSY on all four channels. The fault therefore lies
+between ngspice and the logic, in the one d_cosim instance with 17 inputs
+and 64 outputs; the system bench's instance of one logic (8 inputs, 16
+outputs) counts correctly. Which part of the bridging drops the lines was
+not found. The next record gives each logic a d_cosim instance of its own
+(``ormflux_digital_cosim.vvp``), sharing clk, rst_n, sample and
+window_select, and its first microseconds are to be checked before a whole
+run.

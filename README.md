@@ -124,7 +124,9 @@ The column's limits are four times the specification's where it sets one
 for a channel. The active aim is missed by the logics' share, which is taken
 at the window's busiest clk period, and is on the pending list. The
 four-channel count as transistors runs outside CI (`make column-record`,
-recorded in `doc/column_record.rst`).
+to be recorded in `doc/column_record.rst`); its run at cc012d9 read no count,
+because two of the four logics in its one d_cosim instance never started,
+and it is on the pending list.
 
 The alternation in one mismatch sample (`mismatch`, typical, sample 1, 10 nA,
 low range, extracted comparator) is plotted in the datasheet. Across the 30
