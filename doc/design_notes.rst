@@ -901,7 +901,8 @@ lines, raises EN and BUSY on all four channels. The fault therefore lies
 between ngspice and the logic, in the one d_cosim instance with 17 inputs
 and 64 outputs; the system bench's instance of one logic (8 inputs, 16
 outputs) counts correctly. Which part of the bridging drops the lines was
-not found. The next record gives each logic a d_cosim instance of its own
-(``ormflux_digital_cosim.vvp``), sharing clk, rst_n, sample and
-window_select, and its first microseconds are to be checked before a whole
-run.
+not found. Four instances of the single channel's program
+(``ormflux_digital_cosim.vvp``) in one deck are refused by the Icarus shim
+("This VVP simulation has already run and can not be reused"), so the four
+logics stay in one instance, and the cause is to be found with short runs of
+the deck's first microseconds before a whole run is made again.
