@@ -98,7 +98,7 @@ column-record: all
 	bash -c 'TIMEFORMAT="%U %S"; { time signoff sim records/ormflux_column_record.toml column_count \
 	  --corner typical --out $(COLUMN_RECORD) > $(COLUMN_RECORD).log ; } 2> $(COLUMN_RECORD).cpu'
 	cat $(COLUMN_RECORD).log
-	tclsh tools/column_record.tcl $(COLUMN_RECORD).log \
+	tclsh tools/column_record.tcl $(COLUMN_RECORD)/spec/column_count/typical/run.log \
 	  "the run of records/ormflux_column_record.toml at commit $$(git describe --always --dirty)" \
 	  $$(awk '{print $$1 + $$2}' $(COLUMN_RECORD).cpu) > $(COLUMN_RECORD).rst
 	cp $(COLUMN_RECORD).rst doc/column_record.rst

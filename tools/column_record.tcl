@@ -1,17 +1,17 @@
-# Column record: the four-channel count as transistors, from the log of
-# `make column-record` (records/column_count.sp at typical)
+# Column record: the four-channel count as transistors, from the deck's
+# log of `make column-record` (records/column_count.sp at typical)
 #
 #   tclsh tools/column_record.tcl LOG RUN CPU
 #
-# LOG is the output of the signoff sim run, RUN names the run in the
-# record's heading and CPU is the run's CPU in seconds. The record prints
+# LOG is the run's ngspice log (run.log in its folder), RUN names the run in
+# the record's heading and CPU is the run's CPU in seconds. The record prints
 # itself as reStructuredText.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require ormflux::measure
 package require ormflux::model
 namespace import ::ormflux::measure::read_text ::ormflux::measure::count_within
-namespace import ::ormflux::model::require_figures
+namespace import ::ormflux::model::deck_figures ::ormflux::model::require_figures
 
 # The deck's channels: photocurrent, range and integrating capacitance,
 # one 512-cycle window of a 2 MHz clock, the 0.30 V gap
@@ -33,24 +33,19 @@ if {[catch {
     if {![string is double -strict $cpu] || $cpu <= 0} {
         error "CPU must be a number of seconds, not '$cpu'"
     }
-    set lines [regexp -all -inline -line {^column_count typical: .*$} [read_text $log "column record log"]]
-    if {[llength $lines] != 1} {
-        error "$log holds [llength $lines] lines of column_count typical figures, not one"
-    }
-    set line [lindex $lines 0]
-    set figures [dict create]
-    foreach pair [split [string trim [string range $line [string first : $line]+1 end]] ,] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $pair -> name value]
-                || ![string is double -strict $value]} {
-            error "unparsed figure '$pair' in $log"
-        }
-        dict set figures $name $value
-    }
+    set figures [deck_figures [read_text $log "column record log"]]
     set names {}
     foreach {channel current range capacitance} $channels {
         lappend names count$channel
     }
     require_figures $figures $names "the column record"
+
+    set rows {}
+    foreach {channel current range capacitance} $channels {
+        set count [dict get $figures count$channel]
+        set ideal [expr {$current * $window / ($capacitance * $gap)}]
+        lappend rows [list $channel $current $range $ideal $count [count_within $count $ideal $spread]]
+    }
 
     puts "Column record"
     puts "============="
@@ -75,10 +70,8 @@ if {[catch {
     puts "     - Count"
     puts "     - Count / ideal"
     puts "     - Within"
-    foreach {channel current range capacitance} $channels {
-        set count [dict get $figures count$channel]
-        set ideal [expr {$current * $window / ($capacitance * $gap)}]
-        set within [count_within $count $ideal $spread]
+    foreach row $rows {
+        lassign $row channel current range ideal count within
         puts "   * - $channel"
         puts "     - [format %g [expr {$current * 1e9}]] nA"
         puts "     - $range"
