@@ -188,8 +188,9 @@ there (`cpu_ci_wall` in `signoff/pending`). The whole CI of 24f5049, which
 changes no bench, took 4613 CPU s in 825 s on the same machine with other
 simulations on up to four of its cores, and ended SIGNOFF PASS for both
 configurations with 202 of the project's tests passed. At 2.5 times the system run
-would take about 745 s, over the third of signoff's 30 minute time-out that
-a run should keep; it is on the pending list.
+would take about 745 s and the supply bench about 712 s, over the third of
+signoff's 30 minute time-out that a run should keep; both are on the
+pending list.
 
 ## Use
 
