@@ -14,7 +14,7 @@ compensating technique, from Analysis and Design of a Wide Dynamic Range
 Pulse-Frequency Modulation CMOS Image Sensor, section 4.3). The logic sits on
 its own supply rail VDDL, which ``ormflux_power`` connects to VDD only while
 the host holds PWR high, so between samples the whole IP draws the analog
-blocks' leakage and little more.
+blocks' leakage and little more, besides any photocurrent.
 
 Block diagram
 -------------
@@ -129,8 +129,8 @@ The logic's supply switch ``ormflux_power``, on VDD:
      - from the host: high connects VDDL to VDD, low switches the logic off
    * - PWR_OK
      - out
-     - to the logic's pwr_ok, high 0.23 to 0.46 us after PWR rises, low within
-       7 ns of PWR falling
+     - to the logic's pwr_ok, high within 2 us of PWR rising (0.23 to 0.46 us
+       at the three corners), low within 7 ns of PWR falling
    * - VDDL
      - supply out
      - the logic's supply, with 22 pF of decoupling
@@ -193,8 +193,12 @@ opens the counter's window, and lowers EN two cycles after the window's last
 edge, when done rises. The counter's clock is gated to the window, from one
 cycle before its start to one cycle after done. The count and done hold until
 the next window opens or PWR falls. A 512-cycle window at 50 nA in low
-range gives 81 counts (row ``system_count``), and the count saturates
-at 4095 above the top of a range.
+range gives 81 counts (row ``system_count``). Above the top of a range the
+count saturates at 4095 only while the channel still pulses. Far above it
+(failing at 50 uA in low range and 100 uA in high range, schematic at
+typical, a case that no project bench runs) the reset switch cannot recharge
+PD against the photocurrent, PULSE stays high after the first pulse, and the
+count reads as in the dark.
 
 Electrical characteristics
 --------------------------
@@ -211,7 +215,10 @@ the plots below come from the runs that their captions name.
 Each row is taken at the corners it names (typical: tt, 1.2 V, 27 C;
 slow_cold: ss, 1.08 V, 0 C, passives wcs; fast_hot: ff, 1.32 V, 70 C,
 passives bcs). Every row meets its limit except the stretch row
-``dark_200pa``, which is listed in ``signoff/pending`` with its figures. The
+``dark_200pa``, which is listed in ``signoff/pending`` with its figures.
+``pd_leakage`` is taken in low range: in high range the three range switches
+and the bank add leakage into PD, which failed that row's 0.25 nA at
+fast_hot. The power-down and sleep rows are taken in the dark. The
 last column says what each figure was simulated on. "schematic, comparator
 extracted" means the integrator, delay, bias, toggle and supply switch as
 schematics with the kit's junction areas and estimated wire loads, and the
@@ -237,7 +244,9 @@ model bench read at each corner, and the logic's current, VDDL's charge and
 the time to pwr_ok from the supply and power benches at the same corner
 (``make model-record``, recorded in ``doc/model_record.rst`` with its run).
 The logic's current is its mean over the window's busiest clk period, so it
-is on the high side. The photocurrent is left out.
+is on the high side. The photocurrent is left out, and the sleep current is
+taken in the dark: while EN is low the reset switch holds PD at VDD, so any
+photocurrent on the photodiode also flows from VDD through that switch.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +255,7 @@ is on the high side. The photocurrent is left out.
      - Active (uA)
      - Logic (uA)
      - VDDL charge (pC)
-     - Sleep (nA)
+     - Sleep, dark (nA)
      - 1 sample/s (nJ)
      - 10 samples/s (nJ)
      - 100 samples/s (nJ)
@@ -385,7 +394,7 @@ schematics with estimated wire loads, the comparator extracted):
      - 0.0021%
      - 0.1%
      -
-   * - Power-down, whole column, logics off
+   * - Power-down in the dark, whole column, logics off
      -
      -
      - 115.3 nA (28.8 nA a channel)
@@ -398,8 +407,8 @@ schematics with estimated wire loads, the comparator extracted):
      - 40 uA
      - 28 uA, missed
 
-Sleeping, a channel of the column draws 28.8 nA against 35.6 nA alone,
-because the four share one bias block. Awake, the analog part of the column
+Sleeping in the dark, a channel of the column draws 28.8 nA against 35.6 nA
+alone, because the four share one bias block. Awake, the analog part of the column
 draws 16.5 uA against four single channels' 18.5 uA, and each logic draws
 its own 3.08 uA on the window's busiest clk period. The active aim is missed
 by 0.8 uA on that busiest period and is listed in ``signoff/pending``. The

@@ -356,3 +356,10 @@ their findings name the part that will cover them.
      - Project rows ``channel_reset_width`` (model bench, every corner)
        and ``reset_width`` (delay bench, every corner, where fault
        ``delay_resistor_rhigh`` aims).
+   * - DS-1
+     - low
+     - Datasheet and README claimed more than runs show: saturation far
+       above a range, high-range leakage, pwr_ok at 70 C and 1.08 V, sleep
+       under light.
+     - Each statement narrowed.
+     - Documents only; no bench runs these cases.

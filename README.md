@@ -81,9 +81,9 @@ run.
 | CMFB phase margin, extracted comparator | 72.5 deg (fast_hot) | 50 deg | 60 deg | cmfb |
 | Bias within 1% of final after EN | 0.37 us (slow_cold) | 1 us | | bias |
 | Active current less the photocurrent, 50 nA, whole IP: channel 4.63 uA and logic on VDDL 3.08 uA | 7.71 uA (typical) | 10 uA | | supply |
-| Power-down current, whole IP with PWR low: analog 31.9 nA, off header 2.5 nA, always-on cells 1.2 nA | 35.6 nA (fast_hot) | 100 nA | 40 nA | powerdown |
+| Power-down current in the dark, whole IP with PWR low: analog 31.9 nA, off header 2.5 nA, always-on cells 1.2 nA | 35.6 nA (fast_hot) | 100 nA | 40 nA | powerdown |
 | The same in low range | 35.2 nA (fast_hot) | 100 nA | 40 nA | powerdown |
-| Sleep current with CLK left running (stretch) | 35.2 nA (fast_hot) | 100 nA | | sleep_clock |
+| Sleep current in the dark with CLK left running (stretch) | 35.2 nA (fast_hot) | 100 nA | | sleep_clock |
 | 200 pA against the ideal, 70 C (stretch) | 22.8% (fast_hot), 6.4% (typical), missed | 5% | | dark |
 | Count against the ideal, 50 nA, one 512-cycle window, host's power sequence, logic in d_cosim behind the switch | 0.949, 81 counts (typical) | 0.85 to 1.15 | | system |
 | Model against the transistors, 2 and 50 nA low, 500 nA high | 0.94% (typical), 0.40% (slow_cold) | 2% | | model |
@@ -91,7 +91,7 @@ run.
 | Routing violations after the stock flow | 0 | 0 | | flow |
 | Setup slack, slow and fast corner, 5% derate | 48.7 and 49.3 ns | 0 | | flow |
 | Hold slack, slow and fast corner, 5% derate | 0.246 and 0.075 ns | 0 | | flow |
-| Leakage into PD at VDD - 0.15 V | 0.027 nA (fast_hot) | 0.25 nA | | leakage |
+| Leakage into PD at VDD - 0.15 V, low range | 0.027 nA (fast_hot) | 0.25 nA | | leakage |
 | Comparator OUT low and high, share of VDD | 0.0003% and 99.9999% (fast_hot) | 10% and 90% | | comparator |
 | Reset width, delay bench fed by the bias block | 50.4 ns (slow_cold), 35.0 ns (fast_hot) | 25 to 60 ns | | delay |
 | Reset width in the channel, 20 nA | 50.4 ns (slow_cold), 35.0 ns (fast_hot) | 25 to 60 ns | | model |
@@ -103,6 +103,12 @@ run.
 | VDDL droop on the window's busiest CLK edge, 2 MHz | 3.71% (fast_hot), 2.67% (slow_cold) | 5% | | power_droop |
 | Logic in d_cosim against the exact count | 0 | 0 | | counter |
 | Comparator DRC errors, LVS | 0, match | 0, match | | ormflux_comparator |
+
+The leakage row is taken in low range: in high range the three range
+switches and the bank add leakage into PD, which failed that row's 0.25 nA at
+fast_hot. The power-down rows are taken in the dark: while EN is low the
+reset switch holds PD at VDD, so any photocurrent during sleep also flows
+from VDD.
 
 The column of four channels (`ormflux_column` in `spice/ormflux.spice`)
 shares one bias block, whose output legs (`ormflux_bias_leg`) sit beside it
@@ -117,7 +123,7 @@ comparator extracted:
 | READY after EN, four delay inputs | 0.970 us (slow_cold) | 1 us | | column_startup |
 | Spread of the four legs' currents, nominal devices | 0% | 1% | | column_startup |
 | Crosstalk: 10 nA victim's pair, 50 against 1 nA neighbour, times three | 0.0079% (typical) | 0.1% | | column_crosstalk |
-| Power-down, whole column with its four logics off (28.8 nA a channel) | 115.3 nA (fast_hot) | 400 nA | 160 nA | column_powerdown |
+| Power-down in the dark, whole column with its four logics off (28.8 nA a channel) | 115.3 nA (fast_hot) | 400 nA | 160 nA | column_powerdown |
 | Active current at 50 nA a channel, logics at 2 MHz (7.20 uA a channel) | 28.8 uA (typical) | 40 uA | 28 uA, missed | supply |
 
 The column's limits are four times the specification's where it sets one
