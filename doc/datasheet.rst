@@ -244,9 +244,9 @@ model bench read at each corner, and the logic's current, VDDL's charge and
 the time to pwr_ok from the supply and power benches at the same corner
 (``make model-record``, recorded in ``doc/model_record.rst`` with its run).
 The logic's current is its mean over the window's busiest clk period, so it
-is on the high side. The photocurrent is left out, and the sleep current is
-taken in the dark: while EN is low the reset switch holds PD at VDD, so any
-photocurrent on the photodiode also flows from VDD through that switch.
+is on the high side. The photocurrent is left out: while EN is low the reset
+switch holds PD at VDD, so any photocurrent on the photodiode also flows from
+VDD through that switch.
 
 .. list-table::
    :header-rows: 1
@@ -408,11 +408,11 @@ schematics with estimated wire loads, the comparator extracted):
      - 28 uA, missed
 
 Sleeping in the dark, a channel of the column draws 28.8 nA against 35.6 nA
-alone, because the four share one bias block. Awake, the analog part of the column
-draws 16.5 uA against four single channels' 18.5 uA, and each logic draws
-its own 3.08 uA on the window's busiest clk period. The active aim is missed
-by 0.8 uA on that busiest period and is listed in ``signoff/pending``. The
-four-channel count as transistors (``make column-record``) has not yet
+alone, because the four share one bias block. Awake, the analog part of the
+column draws 16.5 uA against four single channels' 18.5 uA, and each logic
+draws its own 3.08 uA on the window's busiest clk period. The active aim is
+missed by 0.8 uA on that busiest period and is listed in ``signoff/pending``.
+The four-channel count as transistors (``make column-record``) has not yet
 given a count; it is on the pending list.
 
 Main curves
