@@ -187,16 +187,22 @@ runs took 118 and 109 s for `column_crosstalk` (typical, fast_hot), 61 s for
 `column_powerdown` and 3 to 5 s a corner for `column_startup`, besides the
 column's 83 s inside `supply`. The same decks ran about a fifth faster in
 the CI run of 2db2b00 an hour earlier on the same machine (system 240 s), so
-the machine's own speed moves that much. The 2.0 GHz Xeon has taken 1.8 to
-2.05 times as long as this EPYC, which would make 1485 to 1690 s there
-against the 25 minutes (1500 s) that the whole CI may take; it was not run
-there (`cpu_ci_wall` in `signoff/pending`). The whole CI of 24f5049, which
-changes no bench, took 4613 CPU s in 825 s on the same machine with other
+the machine's own speed moves that much. The whole CI of 24f5049, which
+changes no bench, took 4613 CPU s in 825 s on the same EPYC with other
 simulations on up to four of its cores, and ended SIGNOFF PASS for both
-configurations with 202 of the project's tests passed. At 2.5 times the system run
-would take about 745 s and the supply bench about 712 s, over the third of
-signoff's 30 minute time-out that a run should keep; both are on the
-pending list.
+configurations with 202 of the project's tests passed. The whole CI of
+1342e3c, which changes documents only, ran the same way on 8 cores of a 2.0
+GHz Intel Xeon: 8054 CPU s in 1269 s of wall time, against about 10,000 CPU s
+and the 25 minutes (1500 s) that the whole CI may take there. The build and
+the project's tests took about 170 s, the channel's rows 970 s, its planted
+faults 106 s; the mismatch and linearity runs filled the first 532 s (mismatch
+27 to 52 s a sample, linearity 128 to 157 s), then system took 435 s and
+supply 407 s, power_droop 185 and 326 s, model 184 to 249 s a corner and flow
+182 s. Both configurations ended SIGNOFF PASS with 202 of the project's tests
+passed. No whole CI has been run limited to 2 cores. On the Xeon the system
+and supply runs kept within the 600 s that is a third of signoff's 30 minute
+time-out; at 2.5 times the EPYC's figures they would take about 745 and 712 s,
+over it, so both are on the pending list.
 
 ## Use
 
